@@ -1,0 +1,241 @@
+#!/usr/bin/env python3
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path):
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two rows of data")
+    names = lines[0]
+    try:
+        rows = np.array([[float(value) for value in line] for line in lines[1:]])
+    except ValueError:
+        raise MeasureError(f"{path}: a row is not a list of {len(names)} numbers") from None
+    if rows.ndim != 2 or rows.shape[1] != len(names):
+        raise MeasureError(f"{path}: rows do not match the header {names}")
+    if not np.all(np.isfinite(rows)):
+        raise MeasureError(f"{path}: a value is not finite")
+    return dict(zip(names, rows.T))
+
+
+def read_params(path):
+    params = {}
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        fields = line.split()
+        try:
+            params[fields[0]] = float(fields[1])
+        except (IndexError, ValueError):
+            raise MeasureError(f"{path}: unparsed line '{line}'") from None
+        if len(fields) != 2 or not math.isfinite(params[fields[0]]):
+            raise MeasureError(f"{path}: unparsed line '{line}'")
+    return params
+
+
+def column(table, name):
+    if name not in table:
+        raise MeasureError(f"no column {name}")
+    return table[name]
+
+
+def columns(table, prefix):
+    names = sorted(name for name in table if name.startswith(prefix))
+    if not names:
+        raise MeasureError(f"no column starting with {prefix}")
+    return [table[name] for name in names]
+
+
+def clip(time, values, start, stop):
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not increase")
+    slack = 1e-4 * (stop - start)
+    if stop <= start or start < time[0] - slack or stop > time[-1] + slack:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run")
+    inside = (time > start) & (time < stop)
+    clipped_time = np.concatenate(([start], time[inside], [stop]))
+    clipped = np.concatenate(
+        ([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)])
+    )
+    return clipped_time, clipped
+
+
+def phasor(time, values, freq, start, stop):
+    """Complex amplitude of the cosine at freq, exact for a piecewise-linear waveform."""
+    periods = (stop - start) * freq
+    if round(periods) < 1 or abs(periods - round(periods)) > 1e-3:
+        raise MeasureError(f"window holds {periods:.4f} periods of {freq:g} Hz, not a whole number")
+    t, x = clip(time, values, start, stop)
+    s = -2j * math.pi * freq
+    step = np.diff(t)
+    slope = np.diff(x) / step
+    before = np.exp(s * t[:-1])
+    after = np.exp(s * t[1:])
+    integral = np.sum(
+        x[:-1] * (after - before) / s + slope * (step * after / s - (after - before) / s**2)
+    )
+    return 2 * integral / (stop - start)
+
+
+def mean(time, values, start, stop):
+    t, x = clip(time, values, start, stop)
+    return float(np.sum((x[1:] + x[:-1]) * np.diff(t)) / 2 / (stop - start))
+
+
+def wrap_degrees(angle):
+    return (angle + 180.0) % 360.0 - 180.0
+
+
+def analysis_seconds(folder):
+    try:
+        text = (Path(folder) / "run.log").read_text()
+    except OSError:
+        return None
+    found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", text)
+    return float(found[-1]) if found else None
+
+
+def conversion(folder):
+    params = read_params(folder / "conversion_params.txt")
+    table = read_table(folder / "conversion.txt")
+    time = column(table, "time")
+    flo, frf, start = params["flo"], params["frf"], params["tstart"]
+    fif = abs(frf - flo)
+    stop = start + 1 / fif
+    source = abs(phasor(time, column(table, "rf_source"), frf, start, stop))
+    if source <= 0:
+        raise MeasureError("the rf source is silent")
+    gain = {}
+    phase = {}
+    for channel in ("i", "q"):
+        value = phasor(time, column(table, f"if_{channel}"), fif, start, stop)
+        gain[channel] = 20 * math.log10(max(abs(value), 1e-30) / (source / 2))
+        phase[channel] = math.degrees(np.angle(value))
+    weaker = min(gain.values())
+    quadrature = wrap_degrees(phase["q"] - phase["i"]) if weaker >= -40 else 0.0
+    power = mean(time, column(table, "supply_w"), start, stop)
+    return {
+        "cg_db": weaker,
+        "gain_imbalance_db": gain["i"] - gain["q"],
+        "if_quadrature_deg": quadrature,
+        "power_mw": power * 1e3,
+    }
+
+
+def quadrature(folder):
+    params = read_params(folder / "quadrature_params.txt")
+    table = read_table(folder / "quadrature.txt")
+    time = column(table, "time")
+    flo, start = params["flo"], params["tstart"]
+    stop = start + params["periods"] / flo
+
+    def amplitude(name):
+        return phasor(time, column(table, name), flo, start, stop)
+
+    gate_i = amplitude("gate_i")
+    gate_q = amplitude("gate_q")
+    phase_error = wrap_degrees(math.degrees(np.angle(gate_i) - np.angle(gate_q)) - 90.0)
+    leak = abs(amplitude("rf_port"))
+    leak_watt = max(leak, 1e-30) ** 2 / (2 * params["rsource"])
+    isolation = params["lo_dbm"] - 10 * math.log10(leak_watt / 1e-3)
+    collectors = [abs(phasor(time, x, flo, start, stop)) for x in columns(table, "coll_")]
+    gates = [abs(phasor(time, x, flo, start, stop)) for x in columns(table, "gsingle_")]
+    figures = {
+        "phase_error_deg": phase_error,
+        "lo_rf_isolation_db": isolation,
+        "vce_max_v": max(float(np.max(x)) for x in columns(table, "vce_")),
+        "a_v": float(np.mean(collectors)),
+        "a_g_v": min(gates),
+        "vbc_max_v": max(float(np.max(x)) for x in columns(table, "vbc_")),
+        "tail_vds_min_v": min(mean(time, x, start, stop) for x in columns(table, "tailvds_")),
+    }
+    tails = columns(table, "tailid_")
+    quarter = (stop - start) / 4
+    drift = [
+        100 * (mean(time, x, stop - quarter, stop) / mean(time, x, start, start + quarter) - 1)
+        for x in tails
+    ]
+    return figures, {
+        "tail_ma": [mean(time, x, start, stop) * 1e3 for x in tails],
+        "tail_drift_pct": drift,
+    }
+
+
+def powerup(folder):
+    table = read_table(folder / "powerup.txt")
+    return {"vce_max_v": max(float(np.max(x)) for x in columns(table, "vce_"))}
+
+
+def stability(folder):
+    table = read_table(folder / "stability.txt")
+    freq = column(table, "frequency")
+    loop = column(table, "loop_re") + 1j * column(table, "loop_im")
+    magnitude = np.abs(loop)
+    if magnitude[0] <= 1:
+        raise MeasureError("loop gain is below one at the lowest frequency")
+    below = np.nonzero(magnitude < 1)[0]
+    if below.size == 0:
+        raise MeasureError("loop gain never falls below one")
+    if abs(np.angle(loop[0])) > math.pi / 2:
+        raise MeasureError("the loop is not negative feedback at the lowest frequency")
+    k = below[0]
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    fraction = (0 - math.log(magnitude[k - 1])) / (math.log(magnitude[k]) - math.log(magnitude[k - 1]))
+    log_freq = math.log(freq[k - 1]) + fraction * (math.log(freq[k]) - math.log(freq[k - 1]))
+    crossing_phase = phase[k - 1] + fraction * (phase[k] - phase[k - 1])
+    margin = 180.0 + crossing_phase
+    return {"phase_margin_deg": margin, "unity_gain_hz": math.exp(log_freq)}
+
+
+BENCHES = {
+    "conversion": conversion,
+    "quadrature": quadrature,
+    "powerup": powerup,
+    "stability": stability,
+}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(f"usage: measure.py {{{'|'.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        result = BENCHES[argv[1]](folder)
+    except (MeasureError, KeyError) as error:
+        print(f"measure {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    figures, repeated = result if isinstance(result, tuple) else (result, {})
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    for name, values in repeated.items():
+        for value in values:
+            print(f"{name} = {value:.6g}")
+    seconds = analysis_seconds(folder)
+    if seconds is not None:
+        print(f"analysis_cpu_s = {seconds:.3g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

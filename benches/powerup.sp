@@ -1,0 +1,47 @@
+hohlweg-mixer power-up with the lo on: collector-emitter stress while vdd and ibias ramp
+.param hl=1 lo_dbm=6 flo=24e9 rsource=50
+.param tramp=2n tstop=10n
+.param vlo={sqrt(8*rsource*1e-3*pwr(10,lo_dbm/10))}
+.options reltol=1e-4 method=gear
+
+.include ../cells/hohlweg_mixer.spice
+
+xdut rf lo ifip ifin ifqp ifqn ibias hl vdd 0 hohlweg_mixer
+
+* supply, reference current and range pin ramp together
+vsupply vdd 0 pwl(0 0 {tramp} {vdd})
+iref 0 ibias pwl(0 0 {tramp} 100u)
+vhl hl 0 pwl(0 0 {tramp} {hl*vdd})
+
+* lo on from the start, rf source terminated
+vlo lo_source 0 sin(0 {vlo} {flo})
+rlo lo_source lo {rsource}
+rrf rf 0 {rsource}
+
+* if loads
+rifi ifip ifin 2k
+cifip ifip 0 200f
+cifin ifin 0 200f
+rifq ifqp ifqn 2k
+cifqp ifqp 0 200f
+cifqn ifqn 0 200f
+
+.tran 1p {tstop} 0 2p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(xdut.cip) v(xdut.cin) v(xdut.cqp) v(xdut.cqn) v(xdut.cei) v(xdut.ceq)
++ v(xdut.vtail) v(xdut.xbias.erep) v(xdut.xbias.bshift) v(xdut.xbias.cm)
+run
+let vce_ip = v(xdut.cip) - v(xdut.cei)
+let vce_in = v(xdut.cin) - v(xdut.cei)
+let vce_qp = v(xdut.cqp) - v(xdut.ceq)
+let vce_qn = v(xdut.cqn) - v(xdut.ceq)
+let vce_replica = v(xdut.vtail) - v(xdut.xbias.erep)
+let vce_shift = v(xdut.xbias.bshift) - v(xdut.xbias.cm)
+wrdata powerup.txt vce_ip vce_in vce_qp vce_qn vce_replica vce_shift
+rusage everything
+.endc
+.end

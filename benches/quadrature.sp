@@ -1,0 +1,82 @@
+hohlweg-mixer lo quadrature at the switch gates, lo-to-rf isolation and buffer stress
+.param hl=1 lo_dbm=6 flo=24e9
+.param rsource=50
+.param tstart=3n periods=24 tstop={tstart+periods/flo}
+.param vlo={sqrt(8*rsource*1e-3*pwr(10,lo_dbm/10))}
+.csparam flo={flo}
+.csparam tstart={tstart}
+.csparam periods={periods}
+.csparam lo_dbm={lo_dbm}
+.csparam rsource={rsource}
+.options reltol=1e-4 method=gear
+
+.include ../cells/hohlweg_mixer.spice
+
+xdut rf lo ifip ifin ifqp ifqn ibias hl vdd 0 hohlweg_mixer
+
+* supply, reference current and range pin
+vsupply vdd 0 {vdd}
+iref 0 ibias 100u
+vhl hl 0 {hl*vdd}
+
+* lo through its 50 ohm source, rf source terminated
+vlo lo_source 0 sin(0 {vlo} {flo})
+rlo lo_source lo {rsource}
+rrf rf 0 {rsource}
+
+* if loads
+rifi ifip ifin 2k
+cifip ifip 0 200f
+cifin ifin 0 200f
+rifq ifqp ifqn 2k
+cifqp ifqp 0 200f
+cifqn ifqn 0 200f
+
+.tran 0.5p {tstop} 0 1p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(rf) v(vdd)
++ v(xdut.bip) v(xdut.bin) v(xdut.bqp) v(xdut.bqn)
++ v(xdut.cip) v(xdut.cin) v(xdut.cqp) v(xdut.cqn) v(xdut.cei) v(xdut.ceq)
++ v(xdut.xcore.xquadi.g1m) v(xdut.xcore.xquadi.g3m)
++ v(xdut.xcore.xquadq.g1m) v(xdut.xcore.xquadq.g3m)
++ v(xdut.vtail) v(xdut.xbias.erep) v(xdut.xbias.bshift) v(xdut.xbias.cm)
++ @n.xdut.xbufi.xtail.nsg13_lv_nmos[ids] @n.xdut.xbufq.xtail.nsg13_lv_nmos[ids]
+run
+let rf_port = v(rf)
+let gate_i = v(xdut.xcore.xquadi.g1m) - v(xdut.xcore.xquadi.g3m)
+let gate_q = v(xdut.xcore.xquadq.g1m) - v(xdut.xcore.xquadq.g3m)
+let gsingle_ip = v(xdut.xcore.xquadi.g1m)
+let gsingle_in = v(xdut.xcore.xquadi.g3m)
+let gsingle_qp = v(xdut.xcore.xquadq.g1m)
+let gsingle_qn = v(xdut.xcore.xquadq.g3m)
+let coll_ip = v(xdut.cip)
+let coll_in = v(xdut.cin)
+let coll_qp = v(xdut.cqp)
+let coll_qn = v(xdut.cqn)
+let vce_ip = v(xdut.cip) - v(xdut.cei)
+let vce_in = v(xdut.cin) - v(xdut.cei)
+let vce_qp = v(xdut.cqp) - v(xdut.ceq)
+let vce_qn = v(xdut.cqn) - v(xdut.ceq)
+let vce_replica = v(xdut.vtail) - v(xdut.xbias.erep)
+let vce_shift = v(xdut.xbias.bshift) - v(xdut.xbias.cm)
+let vbc_ip = v(xdut.bip) - v(xdut.cip)
+let vbc_in = v(xdut.bin) - v(xdut.cin)
+let vbc_qp = v(xdut.bqp) - v(xdut.cqp)
+let vbc_qn = v(xdut.bqn) - v(xdut.cqn)
+let tailvds_i = v(xdut.cei)
+let tailvds_q = v(xdut.ceq)
+let tailid_i = @n.xdut.xbufi.xtail.nsg13_lv_nmos[ids]
+let tailid_q = @n.xdut.xbufq.xtail.nsg13_lv_nmos[ids]
+wrdata quadrature.txt rf_port gate_i gate_q gsingle_ip gsingle_in gsingle_qp gsingle_qn coll_ip coll_in coll_qp coll_qn vce_ip vce_in vce_qp vce_qn vce_replica vce_shift vbc_ip vbc_in vbc_qp vbc_qn tailvds_i tailvds_q tailid_i tailid_q
+echo "flo $&flo" > quadrature_params.txt
+echo "tstart $&tstart" >> quadrature_params.txt
+echo "periods $&periods" >> quadrature_params.txt
+echo "lo_dbm $&lo_dbm" >> quadrature_params.txt
+echo "rsource $&rsource" >> quadrature_params.txt
+rusage everything
+.endc
+.end

@@ -1,0 +1,24 @@
+* lo buffer, one phase
+
+.include inductor.spice
+
+.subckt lo_buffer bp bn cp cn ce vtail vdd vss
+
+* pair
+* Nx=5 keeps the base load light, so the input swing changes little more
+* than the 6 db lo step between ranges. The emitters still run at 0.45 ma.
+xqp cp bp ce vss npn13G2 Nx=5
+xqn cn bn ce vss npn13G2 Nx=5
+
+* tail
+xtail ce vtail vss vss sg13_lv_nmos w=80u l=0.13u ng=20
+
+* loads
+* the inductor resonates with the switch gates and the pair alone, the
+* rppd sets rp near 135 ohm
+xlp vdd cp load_inductor
+xln vdd cn load_inductor
+xrp vdd cp vss rppd w=2u l=1.04u       ; 170 ohm
+xrn vdd cn vss rppd w=2u l=1.04u
+
+.ends lo_buffer

@@ -1,0 +1,213 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "measure.py"
+
+FLO = 24e9
+FRF = 24.24e9
+FIF = FRF - FLO
+START = 1e-9
+
+
+def uneven_time(stop, step=0.4e-12, seed=7):
+    rng = np.random.default_rng(seed)
+    steps = step * (0.5 + rng.random(int(stop / step * 1.2)))
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return time[time <= stop + step]
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" " + " ".join(names) + "\n")
+        for row in rows:
+            handle.write(" " + " ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def write_params(path, params):
+    Path(path).write_text("".join(f"{name} {value!r}\n" for name, value in params.items()))
+
+
+def cosine(time, amplitude, freq, degrees):
+    return amplitude * np.cos(2 * math.pi * freq * time + math.radians(degrees))
+
+
+def conversion_case(folder, gain_i, gain_q, phase_i, phase_q):
+    stop = START + 1 / FIF
+    time = uneven_time(stop + 5e-12)
+    source = 0.0632
+    lo_feedthrough = 0.02 * np.cos(2 * math.pi * FLO * time)
+    columns = {
+        "time": time,
+        "rf_source": cosine(time, source, FRF, 30),
+        "if_i": cosine(time, source / 2 * 10 ** (gain_i / 20), FIF, phase_i) + lo_feedthrough,
+        "if_q": cosine(time, source / 2 * 10 ** (gain_q / 20), FIF, phase_q) - lo_feedthrough,
+        "supply_w": 0.012 + 0.003 * np.sin(2 * math.pi * FLO * time),
+    }
+    write_table(folder / "conversion.txt", columns)
+    write_params(folder / "conversion_params.txt", {"flo": FLO, "frf": FRF, "tstart": START})
+
+
+def test_phasor_of_a_known_cosine():
+    time = uneven_time(3e-9)
+    values = 0.3 * np.cos(2 * math.pi * FLO * time + 0.7) + 0.05
+    value = measure.phasor(time, values, FLO, 1e-9, 1e-9 + 24 / FLO)
+    assert abs(abs(value) - 0.3) < 3e-4
+    assert abs(np.angle(value) - 0.7) < 1e-3
+
+
+def test_phasor_needs_whole_periods():
+    time = uneven_time(3e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.phasor(time, np.cos(2 * math.pi * FLO * time), FLO, 1e-9, 1e-9 + 24.5 / FLO)
+
+
+def test_phasor_window_outside_the_run_fails():
+    time = uneven_time(1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.phasor(time, np.cos(2 * math.pi * FLO * time), FLO, 0.5e-9, 0.5e-9 + 24 / FLO)
+
+
+def test_mean_of_a_ramp():
+    time = np.linspace(0, 1, 11)
+    assert measure.mean(time, 2 * time, 0.25, 0.75) == pytest.approx(1.0)
+
+
+def test_conversion_q_weaker_and_leading(tmp_path):
+    conversion_case(tmp_path, gain_i=-8.0, gain_q=-9.0, phase_i=10.0, phase_q=100.0)
+    figures = measure.conversion(tmp_path)
+    assert figures["cg_db"] == pytest.approx(-9.0, abs=0.01)
+    assert figures["gain_imbalance_db"] == pytest.approx(1.0, abs=0.01)
+    assert figures["if_quadrature_deg"] == pytest.approx(90.0, abs=0.1)
+    assert figures["power_mw"] == pytest.approx(12.0, abs=0.01)
+
+
+def test_conversion_i_weaker_and_lagging(tmp_path):
+    conversion_case(tmp_path, gain_i=-9.5, gain_q=-8.0, phase_i=100.0, phase_q=10.0)
+    figures = measure.conversion(tmp_path)
+    assert figures["cg_db"] == pytest.approx(-9.5, abs=0.01)
+    assert figures["gain_imbalance_db"] == pytest.approx(-1.5, abs=0.01)
+    assert figures["if_quadrature_deg"] == pytest.approx(-90.0, abs=0.1)
+
+
+def test_conversion_without_if_prints_zero_quadrature(tmp_path):
+    conversion_case(tmp_path, gain_i=-8.0, gain_q=-60.0, phase_i=0.0, phase_q=90.0)
+    figures = measure.conversion(tmp_path)
+    assert figures["if_quadrature_deg"] == 0.0
+    assert figures["cg_db"] == pytest.approx(-60.0, abs=0.5)
+
+
+def quadrature_case(folder, lead_deg, vce, tails, lo_dbm=6.0):
+    start, stop = 0.5e-9, 0.5e-9 + 24 / FLO
+    time = uneven_time(stop + 5e-12)
+    ramp = np.clip(time / 1e-9, 0, 1)
+    columns = {
+        "time": time,
+        "gate_i": cosine(time, 0.6, FLO, 20 + lead_deg),
+        "gate_q": cosine(time, 0.6, FLO, 20),
+        "rf_port": cosine(time, 1e-3, FLO, 0),
+        "coll_ip": cosine(time, 0.38, FLO, 0) + 1.2,
+        "coll_in": cosine(time, 0.36, FLO, 180) + 1.2,
+        "gsingle_ip": cosine(time, 0.31, FLO, 0) + 0.8,
+        "gsingle_in": cosine(time, 0.33, FLO, 180) + 0.8,
+        "vce_a": vce[0] * ramp,
+        "vce_b": vce[1] * ramp,
+        "vbc_a": 0.2 * ramp + 0.1 * np.cos(2 * math.pi * FLO * time),
+        "tailvds_i": 0.12 + 0.05 * np.cos(4 * math.pi * FLO * time),
+        "tailvds_q": 0.15 + 0.05 * np.cos(4 * math.pi * FLO * time),
+        "tailid_i": tails[0] * (1 + 0.02 * (time - start) / (stop - start)),
+        "tailid_q": tails[1] * (1 - 0.01 * (time - start) / (stop - start)),
+    }
+    write_table(folder / "quadrature.txt", columns)
+    write_params(
+        folder / "quadrature_params.txt",
+        {"flo": FLO, "tstart": start, "periods": 24, "lo_dbm": lo_dbm, "rsource": 50.0},
+    )
+
+
+def test_quadrature_figures(tmp_path):
+    quadrature_case(tmp_path, lead_deg=92.0, vce=(1.3, 1.4), tails=(4.4e-3, 4.6e-3))
+    figures, repeated = measure.quadrature(tmp_path)
+    assert figures["phase_error_deg"] == pytest.approx(2.0, abs=0.05)
+    # 1 mV into 50 ohm is 10 nW, -50 dBm
+    assert figures["lo_rf_isolation_db"] == pytest.approx(56.0, abs=0.05)
+    assert figures["vce_max_v"] == pytest.approx(1.4, abs=1e-6)
+    assert figures["a_v"] == pytest.approx(0.37, abs=1e-3)
+    assert figures["a_g_v"] == pytest.approx(0.31, abs=1e-3)
+    assert figures["vbc_max_v"] == pytest.approx(0.3, abs=2e-3)
+    assert figures["tail_vds_min_v"] == pytest.approx(0.12, abs=1e-3)
+    assert repeated["tail_ma"] == pytest.approx([4.4 * 1.01, 4.6 * 0.995], abs=1e-4)
+    # a 2 % ramp across the window moves the last quarter 1.5 % above the first
+    assert repeated["tail_drift_pct"][0] == pytest.approx(100 * (1.0175 / 1.0025 - 1), abs=1e-3)
+    assert repeated["tail_drift_pct"][1] == pytest.approx(100 * (0.99125 / 0.99875 - 1), abs=1e-3)
+
+
+def test_quadrature_worst_in_the_other_order(tmp_path):
+    quadrature_case(tmp_path, lead_deg=87.0, vce=(1.42, 1.1), tails=(4.6e-3, 4.3e-3), lo_dbm=0.0)
+    figures, repeated = measure.quadrature(tmp_path)
+    assert figures["phase_error_deg"] == pytest.approx(-3.0, abs=0.05)
+    assert figures["lo_rf_isolation_db"] == pytest.approx(50.0, abs=0.05)
+    assert figures["vce_max_v"] == pytest.approx(1.42, abs=1e-6)
+    assert repeated["tail_ma"] == pytest.approx([4.6 * 1.01, 4.3 * 0.995], abs=1e-4)
+
+
+def stability_case(folder, gain, poles, sign=1.0):
+    freq = np.logspace(3, 11, 400)
+    s = 2j * math.pi * freq
+    loop = sign * gain / np.prod([1 + s / (2 * math.pi * pole) for pole in poles], axis=0)
+    write_table(folder / "stability.txt", {"frequency": freq, "loop_re": loop.real, "loop_im": loop.imag})
+
+
+def test_stability_of_a_two_pole_loop(tmp_path):
+    gain, poles = 1000.0, (1e5, 3e8)
+    stability_case(tmp_path, gain, poles)
+    figures = measure.stability(tmp_path)
+    unity = figures["unity_gain_hz"]
+    expected = 180 - sum(math.degrees(math.atan(unity / pole)) for pole in poles)
+    magnitude = gain / math.prod(math.hypot(1, unity / pole) for pole in poles)
+    assert magnitude == pytest.approx(1.0, abs=0.02)
+    assert figures["phase_margin_deg"] == pytest.approx(expected, abs=0.3)
+    assert 50 < figures["phase_margin_deg"] < 80
+
+
+def test_stability_rejects_positive_feedback(tmp_path):
+    stability_case(tmp_path, 1000.0, (1e5, 3e8), sign=-1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.stability(tmp_path)
+
+
+def test_missing_table_fails(tmp_path):
+    result = subprocess.run([sys.executable, str(SCRIPT), "conversion", str(tmp_path)], capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "conversion" in result.stderr
+    assert result.stdout == ""
+
+
+def test_garbled_table_fails():
+    result = subprocess.run(
+        [sys.executable, str(SCRIPT), "conversion", str(CASES / "garbled_conversion")],
+        capture_output=True,
+        text=True,
+    )
+    assert result.returncode == 1
+    assert result.stdout == ""
+
+
+def test_unparsed_parameter_line_fails():
+    with pytest.raises(measure.MeasureError, match="unparsed"):
+        measure.read_params(CASES / "unparsed_params" / "conversion_params.txt")
+
+
+def test_unknown_bench_is_a_usage_error():
+    result = subprocess.run([sys.executable, str(SCRIPT), "noise"], capture_output=True, text=True)
+    assert result.returncode == 2
