@@ -19,8 +19,9 @@ signoff:
 test:
 	$(PYTHON) -m pytest -q tests
 
+# redraws the datasheet plots from the last whole sign-off run
 plots:
-	$(PYTHON) scripts/plots.py build/signoff/mixer doc/plots
+	$(PYTHON) scripts/plots.py build/signoff/mixer/spec/conversion/tt build/signoff/mixer/spec/quadrature/tt doc/plots
 
 clean:
 	rm -rf build

@@ -1,6 +1,6 @@
 hohlweg-mixer power-up with the lo on: collector-emitter stress while vdd and ibias ramp
 .param hl=1 lo_dbm=6 flo=24e9 rsource=50
-.param tramp=2n tstop=10n
+.param tramp=2n tstop=30n
 .param vlo={sqrt(8*rsource*1e-3*pwr(10,lo_dbm/10))}
 .options reltol=1e-4 method=gear
 

@@ -1,12 +1,13 @@
 .subckt bias_gen ibias hl vch vgm vgx vbb vtail vrg cei ceq vdd vss
 
 * reference mirror
-* stacked pairs (long bottom, wide top) hold the mirror ratio over the 0.45 to 0.85 V drain swing
-xnref ibias ibias nref vss sg13_lv_nmos w=80u l=0.5u ng=10
-xnrefb nref ibias vss vss sg13_lv_nmos w=20u l=4u ng=10 ; 10 uA per finger pair
-xnpref pref ibias npref vss sg13_lv_nmos w=40u l=0.5u ng=5
-xnprefb npref ibias vss vss sg13_lv_nmos w=10u l=4u ng=5
-xppref pref pref vdd vdd sg13_lv_pmos w=64u l=2u ng=4 ; 12.5 uA per finger
+* stacked pairs (long bottom, wide top) hold the mirror ratio over the 0.45 to 0.85 V drain swing.
+* gate areas are kept small because the ibias and pref lines must settle within a few ns of power-up.
+xnref ibias ibias nref vss sg13_lv_nmos w=40u l=0.25u ng=10
+xnrefb nref ibias vss vss sg13_lv_nmos w=5u l=1u ng=10 ; 10 uA per finger pair
+xnpref pref ibias npref vss sg13_lv_nmos w=40u l=0.25u ng=10 ; 100 uA into pref
+xnprefb npref ibias vss vss sg13_lv_nmos w=5u l=1u ng=10
+xppref pref pref vdd vdd sg13_lv_pmos w=64u l=0.5u ng=8 ; 12.5 uA per finger
 
 * range select
 xpinv hlb hl vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -15,19 +16,20 @@ xninv hlb hl vss vss sg13_lv_nmos w=0.5u l=0.13u
 * vbb drop from vdd
 * the buffer base currents (12 to 22 uA at tt) also flow in rbb, so the sinks are sized below 0.1 V on their own
 xrbb vdd vbb vss rppd w=2u l=7.1u b=0
-xnbb vbb ibias nbb vss sg13_lv_nmos w=72u l=0.5u ng=9
-xnbbb nbb ibias vss vss sg13_lv_nmos w=18u l=4u ng=9
-xnbbh bbh ibias nbbh vss sg13_lv_nmos w=40u l=0.5u ng=5
-xnbbhb nbbh ibias vss vss sg13_lv_nmos w=10u l=4u ng=5
+xnbb vbb ibias nbb vss sg13_lv_nmos w=36u l=0.25u ng=9
+xnbbb nbb ibias vss vss sg13_lv_nmos w=4.5u l=1u ng=9
+xnbbh bbh ibias nbbh vss sg13_lv_nmos w=20u l=0.25u ng=5
+xnbbhb nbbh ibias vss vss sg13_lv_nmos w=2.5u l=1u ng=5
 xsbbh vbb hl bbh vss sg13_lv_nmos w=2u l=0.13u
 xcbb vdd vbb cap_cmim w=30u l=30u
 
 * switch replica and ladder
-xpladder taph pref vdd vdd sg13_lv_pmos w=64u l=2u ng=4
-xrladder taph tapl vss rppd w=1u l=7.6u b=0
-xnrep tapl tapl vch vss sg13_lv_nmos w=65u l=0.13u ng=10 ; 0.1 uA per square at 50 uA
-xrch vch vss vss rppd w=1u l=22.7u b=0
-xcch vch vss cap_cmim w=30u l=30u
+* rch and xcch set a time constant of about 1 ns, and the if nodes behind the rings add the rest
+xpladder taph pref vdd vdd sg13_lv_pmos w=64u l=0.5u ng=8
+xrladder taph tapl vss rppd w=2u l=7.6u b=0
+xnrep tapl tapl vch vss sg13_lv_nmos w=130u l=0.13u ng=20 ; 0.1 uA per square at 100 uA
+xrch vch vss vss rppd w=2u l=22.7u b=0
+xcch vch vss cap_cmim w=15u l=15u
 
 * gate-line select
 xnsha taph hl vgm vss sg13_lv_nmos w=2u l=0.13u
@@ -47,12 +49,14 @@ xccm cm vss cap_cmim w=14u l=14u
 
 * emitter level shift
 * qshift runs at two thirds of the emitter density of qrep, which takes back the drop of its own 50 uA in the sense resistors
-xpshift bshift pref vdd vdd sg13_lv_pmos w=64u l=2u ng=4
+xpshift bshift pref vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4
 xqshift bshift bshift cm vss npn13G2 Nx=1
 xcshift bshift vss cap_cmim w=10u l=10u
 
 * tail replica loop
-xptail vtail pref vdd vdd sg13_lv_pmos w=576u l=2u ng=36 ; 0.45 mA, long to hold the ratio at 0.23 V headroom
+* the tail source gate lags pref, so the replica path is up before vtail can rise and the tails never run away at power-up
+xrptail pref ptail vss rppd w=0.5u l=6u b=0
+xptail vtail ptail vdd vdd sg13_lv_pmos w=288u l=0.5u ng=36 ; 0.45 ma
 xqrep vtail bshift erep vss npn13G2 Nx=6
 xnrept erep vrg vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ; tenth of a tail
 * kept small because the tail gates already load this line, and the loop must settle within a few ns of the lo start

@@ -1,0 +1,100 @@
+# hohlweg-mixer
+
+hohlweg-mixer is a 24 GHz I/Q passive resistive-ring downconverter for IHP SG13G2, the receive mixer of a wearable vital-sign Doppler radar. Two double-balanced rings of sg13_lv_nmos switches carry no DC current, so they add no flicker noise to the homodyne IF. Their gates are AC-coupled to the LO and biased near threshold from a replica of the switch. The LO is split into quadrature by a one-stage RC-CR polyphase filter of rppd and cap_cmim and squared up by two npn13G2 differential pairs with inductive loads. A replica bias generator sets two ranges from the `hl` pin: high linearity (extra switch fingers on, gates 0.1 V higher, +6 dBm LO) and low power (0 dBm LO).
+
+```
+ rf ──[rf_balun]── rfp/rfn ──┬──────────────┐
+                    ct=vch   │              │
+                         [switch_quad I] [switch_quad Q]
+                             │  ▲ cip/cin   │  ▲ cqp/cqn
+                     ifip/ifin  │  ifqp/ifqn   │
+                                │              │
+ lo ──[lo_balun]──[polyphase]─CR─[lo_buffer I] │
+          ct=vbb       └──────RC─[lo_buffer Q]─┘
+ ibias, hl ──[bias_gen]── vch, vgm, vgx, vbb, vtail
+```
+
+The core (cells/core.spice) holds the polyphase filter and both rings with their coupling capacitors and gate resistors; it is the block that will be drawn. The baluns and the buffer load inductors are lumped models outside the core, and they are the only blocks with ideal inductors and resistors. Every other device is a kit transistor, rppd or cap_cmim.
+
+## Results
+
+Every figure below comes from one whole run of `signoff run signoff/mixer.toml` on the schematic of this commit (every block as kit transistors, rppd and cap_cmim, with estimated wire loads), wall time 11 min 20 s on 8 cores. No figure comes from the model or from an extracted layout yet. Mismatch rows give mean ± 3 sigma of 10 fixed-seed samples. "Met" means met at every corner that the row names.
+
+| row | limit | tt | worst, where | status |
+|---|---|---|---|---|
+| function_typical: Q IF over I IF | 80 to 100° | 89.9° | 89.9°, tt | met |
+| function_corners | 80 to 100° | 89.9° | 88.2°, fast_hot | met |
+| cg_high_linearity, +6 dBm LO | ≥ −11 dB (extracted) | −5.20 dB | −5.95 dB, slow_cold | met on the schematic |
+| cg_low_power, 0 dBm LO | ≥ −13 dB (extracted) | −4.74 dB | −5.27 dB, slow_cold | met on the schematic |
+| iq_gain_imbalance_high_linearity | ±0.5 dB | −0.18 to 0.21 dB | 0.33 dB, slow_cold | met |
+| iq_gain_imbalance_low_power | ±0.5 dB | −0.24 to 0.22 dB | 0.51 dB, slow_cold | missed |
+| iq_phase_imbalance_high_linearity | ±4° | −6.5 to 6.9° | −8.1°, fast_hot, 23.5 GHz | missed |
+| iq_phase_imbalance_low_power | ±4° | −7.6 to 8.2° | 9.6°, slow_cold, 23.5 GHz | missed |
+| lo_rf_isolation_high_linearity | ≥ 35 dB (extracted) | 58.2 dB | 58.0 dB, fast_hot | met on the schematic |
+| lo_rf_isolation_low_power | ≥ 35 dB (extracted) | 56.5 dB | 56.2 dB, fast_hot | met on the schematic |
+| power, high linearity | ≤ 20 mW | 11.99 mW | tt only | met |
+| vce_max, both ranges, 0 and +6 dBm, 0 and 70 °C, 1.08 and 1.32 V | ≤ 1.45 V | 1.40 V | 1.439 V, slow_cold, 1.08 V, 0 °C | met |
+| tail_loop_stability | ≥ 45° | 105° | not measured at slow_cold | missed |
+| iip3, iip3_stretch, model_agreement | ≥ 8 dBm, ≥ 12 dBm, ±1 dB | | model not built | not built |
+
+Rows of the project's own:
+
+| row | limit | tt | worst, where | status |
+|---|---|---|---|---|
+| vce_max_powerup, ramp at 0 °C and 1.32 V | ≤ 1.45 V | 1.22 V | 1.36 V, fast_hot | met |
+| tail_current_high_linearity | 4.275 to 4.725 mA | 4.56 mA | 4.81 mA, fast_hot | missed |
+| tail_current_low_power | 4.275 to 4.725 mA | 4.55 mA | 4.79 mA, fast_hot; 4.22 mA, slow_cold | missed |
+| tail_settled_high_linearity | ±1 % | −0.09 % | −1.10 %, slow_cold | missed |
+| tail_settled_low_power | ±1 % | −0.02 % | −0.19 %, slow_cold | met |
+| collector_swing_high_linearity | 0.35 to 0.42 V | 0.373 V | 0.354 V, slow_hot | met |
+| collector_swing_low_power | 0.35 to 0.42 V | 0.351 V | 0.312 V, slow_hot | missed |
+| I/Q gain imbalance at slow_hot, high linearity / low power | ±0.5 dB | | −0.27 dB / −0.78 dB | met / missed |
+| I/Q phase imbalance at slow_hot, high linearity / low power | ±4° | | −8.5° / −9.5°, 23.5 GHz | missed |
+| LO-to-RF isolation at slow_hot, high linearity / low power | ≥ 35 dB | | 59.0 dB / 58.2 dB | met |
+
+Every missed row stands in signoff/pending with its figure and reason. The plots in doc/plots (drawn by `make plots` from the same run) show the I and Q IF waveforms and the LO buffer collectors and switch gates at tt.
+
+![IF waveforms at tt](doc/plots/if_waveforms.png)
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| rf | input | RF, single-ended, 50 Ω source |
+| lo | input | LO, single-ended, 50 Ω source, 0 dBm (low power) or +6 dBm (high linearity) available |
+| ifip, ifin, ifqp, ifqn | output | I and Q IF, each pair into 2 kΩ differential with 200 fF from each side to vss |
+| ibias | input | 100 µA bench current into the pin |
+| hl | input | range select: vdd selects high linearity, vss selects low power |
+| vdd, vss | supply | 1.08 to 1.32 V, 0 to 70 °C |
+
+## Testbenches
+
+| bench | deck | what it runs | figures |
+|---|---|---|---|
+| conversion | benches/conversion.sp | whole circuit, RF −20 dBm at 24.24 GHz, LO at 24 GHz, 3 ns settling, then one DFT over 4.1667 ns (100 LO and 101 RF periods) | cg_db, gain_imbalance_db, if_quadrature_deg, power_mw |
+| quadrature | benches/quadrature.sp | whole circuit, RF source terminated, LO at flo, 3 ns settling, then 24 LO periods | phase_error_deg, lo_rf_isolation_db, vce_max_v, and a_v, a_g_v, vbc_max_v, tail_vds_min_v, tail_ma, tail_drift_pct |
+| stability | benches/stability.sp | bias_gen with both LO buffers, tail gate line opened by a 1 kH inductor, AC through 1 F, 1 kHz to 100 GHz | phase_margin_deg, unity_gain_hz |
+| powerup | benches/powerup.sp | whole circuit, vdd, ibias and hl ramped in 2 ns with +6 dBm LO on | vce_max_v |
+
+Each deck writes its waveforms to a table, and benches/measure.py computes the figures (a DFT that is exact for piecewise-linear waveforms, window means and maxima, and the loop's phase margin). Its tests are in tests/.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off tool of the machine image, together with ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run signoff/mixer.toml` runs every bench at the corners of signoff/mixer.limits.toml (a copy of the locked limits) with fixed-seed mismatch where the rows ask for it, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason. The design is not signed off: the whole run ends SIGNOFF OPEN, with the rows listed in signoff/pending.
+
+## Use
+
+On a fresh machine of this kind, from a clone, as root:
+
+```
+apt-get update && apt-get install -y make python3-numpy && make conversion
+apt-get update && apt-get install -y make python3-numpy python3-pytest && make test
+```
+
+The first runs the conversion bench at tt in both ranges and prints its figures. The second runs the tests of the measurement code. `make signoff` runs the whole sign-off (about ten minutes on 8 cores), `make quadrature` the quadrature bench at tt, and `make plots` redraws the plots in doc/plots from the last runs of the two benches. `.ci/run` installs what it uses, runs `signoff run` on every configuration in signoff/, prints signoff/pending and runs the tests.
+
+## Documents
+
+- doc/design_notes.rst: operating point, testbench choices, run times, design failures with their causes and fixes, and the attempts at missed limits.
+- doc/design_review.rst: the findings of the plan's reviews, each with its failing case, fix and covering test.
+- doc/plots: IF waveforms and LO waveforms at tt.
