@@ -56,7 +56,7 @@ xcshift bshift vss cap_cmim w=10u l=10u
 * tail replica loop
 * the tail source gate lags pref, so the replica path is up before vtail can rise and the tails never run away at power-up
 xrptail pref ptail vss rppd w=0.5u l=6u b=0
-xptail vtail ptail vdd vdd sg13_lv_pmos w=288u l=0.5u ng=36 ; 0.45 ma
+xptail vtail ptail vdd vdd sg13_lv_pmos w=288u l=0.5u ng=36 ; 0.45 mA
 xqrep vtail bshift erep vss npn13G2 Nx=6
 xnrept erep vrg vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ; tenth of a tail
 * kept small because the tail gates already load this line, and the loop must settle within a few ns of the lo start
