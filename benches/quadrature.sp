@@ -41,18 +41,18 @@ set wr_vecnames
 save v(rf) v(vdd)
 + v(xdut.bip) v(xdut.bin) v(xdut.bqp) v(xdut.bqn)
 + v(xdut.cip) v(xdut.cin) v(xdut.cqp) v(xdut.cqn) v(xdut.cei) v(xdut.ceq)
-+ v(xdut.xcore.xquadi.g1m) v(xdut.xcore.xquadi.g3m)
-+ v(xdut.xcore.xquadq.g1m) v(xdut.xcore.xquadq.g3m)
++ v(xdut.xcore.gi1m) v(xdut.xcore.gi3m)
++ v(xdut.xcore.gq1m) v(xdut.xcore.gq3m)
 + v(xdut.vtail) v(xdut.xbias.erep) v(xdut.xbias.bshift) v(xdut.xbias.cm)
 + @n.xdut.xbufi.xtail.nsg13_lv_nmos[ids] @n.xdut.xbufq.xtail.nsg13_lv_nmos[ids]
 run
 let rf_port = v(rf)
-let gate_i = v(xdut.xcore.xquadi.g1m) - v(xdut.xcore.xquadi.g3m)
-let gate_q = v(xdut.xcore.xquadq.g1m) - v(xdut.xcore.xquadq.g3m)
-let gsingle_ip = v(xdut.xcore.xquadi.g1m)
-let gsingle_in = v(xdut.xcore.xquadi.g3m)
-let gsingle_qp = v(xdut.xcore.xquadq.g1m)
-let gsingle_qn = v(xdut.xcore.xquadq.g3m)
+let gate_i = v(xdut.xcore.gi1m) - v(xdut.xcore.gi3m)
+let gate_q = v(xdut.xcore.gq1m) - v(xdut.xcore.gq3m)
+let gsingle_ip = v(xdut.xcore.gi1m)
+let gsingle_in = v(xdut.xcore.gi3m)
+let gsingle_qp = v(xdut.xcore.gq1m)
+let gsingle_qn = v(xdut.xcore.gq3m)
 let coll_ip = v(xdut.cip)
 let coll_in = v(xdut.cin)
 let coll_qp = v(xdut.cqp)

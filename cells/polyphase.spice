@@ -14,12 +14,4 @@ xrqn inn qn vss rppd w=10u l=0.885u
 xcqp qp vss cap_cmim w=12.1u l=12.1u
 xcqn qn vss cap_cmim w=12.1u l=12.1u
 
-* wiring
-cw_inp inp vss 3f
-cw_inn inn vss 3f
-cw_ip ip vss 3f
-cw_in in vss 3f
-cw_qp qp vss 3f
-cw_qn qn vss 3f
-
 .ends polyphase

@@ -1,6 +1,6 @@
 * double-balanced switch ring, gates ac-coupled and biased near threshold
 
-.subckt switch_quad rfp rfn ifp ifn lop lon vgm vgx vss
+.subckt switch_quad rfp rfn ifp ifn lop lon vgm vgx vss g1m g3m
 
 * top plates face the gates, so the bottom-plate parasitic of each cap_cmim loads the driven lo line
 
@@ -35,21 +35,5 @@ xc4m g4m lon cap_cmim w=10u l=10u
 xc4x g4x lon cap_cmim w=10u l=10u
 xr4m g4m vgm vss rppd w=0.5u l=20u
 xr4x g4x vgx vss rppd w=0.5u l=20u
-
-* wire loads
-cw_rfp rfp vss 4f
-cw_rfn rfn vss 4f
-cw_ifp ifp vss 3f
-cw_ifn ifn vss 3f
-cw_lop lop vss 5f
-cw_lon lon vss 5f
-cw_g1m g1m vss 1f
-cw_g1x g1x vss 1f
-cw_g2m g2m vss 1f
-cw_g2x g2x vss 1f
-cw_g3m g3m vss 1f
-cw_g3x g3x vss 1f
-cw_g4m g4m vss 1f
-cw_g4x g4x vss 1f
 
 .ends switch_quad
