@@ -38,13 +38,14 @@ cifqn ifqn 0 200f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(rf_source) v(ifip) v(ifin) v(ifqp) v(ifqn) v(vdd) i(vsupply) @iref[current]
+save v(rf_source) v(xdut.rfp) v(xdut.rfn) v(ifip) v(ifin) v(ifqp) v(ifqn) v(vdd) i(vsupply) @iref[current]
 run
 let rf_source = v(rf_source)
+let rf_switch = v(xdut.rfp) - v(xdut.rfn)
 let if_i = v(ifip) - v(ifin)
 let if_q = v(ifqp) - v(ifqn)
 let supply_w = v(vdd) * (-i(vsupply) + @iref[current])
-wrdata conversion.txt rf_source if_i if_q supply_w
+wrdata conversion.txt rf_source rf_switch if_i if_q supply_w
 echo "flo $&flo" > conversion_params.txt
 echo "frf $&frf" >> conversion_params.txt
 echo "tstart $&tstart" >> conversion_params.txt

@@ -134,11 +134,14 @@ def conversion(folder):
     weaker = min(gain.values())
     quadrature = wrap_degrees(phase["q"] - phase["i"]) if weaker >= -40 else 0.0
     power = mean(time, column(table, "supply_w"), start, stop)
+    switch = abs(phasor(time, column(table, "rf_switch"), frf, start, stop))
     return {
         "cg_db": weaker,
         "gain_imbalance_db": gain["i"] - gain["q"],
         "if_quadrature_deg": quadrature,
+        "if_phase_error_deg": quadrature - 90.0,
         "power_mw": power * 1e3,
+        "balun_ratio": switch / (source / 2),
     }
 
 
@@ -181,6 +184,38 @@ def quadrature(folder):
     }
 
 
+def settling_time(time, values, event, end, tolerance, final_window=2e-9):
+    """Time from event until values last leave tolerance around their mean over the final window."""
+    if not time[0] <= event < end - final_window <= time[-1]:
+        raise MeasureError(f"segment {event:g} to {end:g} s lies outside the run")
+    final = mean(time, values, end - final_window, end)
+    t, x = clip(time, values, event, end)
+    tail = t >= end - final_window
+    if np.any(np.abs(x[tail] - final) > tolerance):
+        raise MeasureError(f"not settled within {tolerance:g} over the last {final_window:g} s before {end:g} s")
+    outside = np.nonzero(np.abs(x - final) > tolerance)[0]
+    if outside.size == 0:
+        return 0.0
+    k = outside[-1]
+    # the crossing back into the band lies on the segment after the last sample outside it
+    target = final + math.copysign(tolerance, x[k] - final)
+    fraction = (target - x[k]) / (x[k + 1] - x[k])
+    return float(t[k] + fraction * (t[k + 1] - t[k]) - event)
+
+
+def rangeswitch(folder):
+    params = read_params(folder / "rangeswitch_params.txt")
+    table = read_table(folder / "rangeswitch.txt")
+    time = column(table, "time")
+    segments = [(params["tfirst"], params["tsecond"]), (params["tsecond"], params["tstop"])]
+    settle = [
+        settling_time(time, column(table, name), start, stop, 5e-3) * 1e9
+        for name in ("gate_main", "gate_extra")
+        for start, stop in segments
+    ]
+    return {"vce_max_v": max(float(np.max(x)) for x in columns(table, "vce_"))}, {"gate_settle_ns": settle}
+
+
 def powerup(folder):
     table = read_table(folder / "powerup.txt")
     return {"vce_max_v": max(float(np.max(x)) for x in columns(table, "vce_"))}
@@ -211,6 +246,7 @@ BENCHES = {
     "conversion": conversion,
     "quadrature": quadrature,
     "powerup": powerup,
+    "rangeswitch": rangeswitch,
     "stability": stability,
 }
 

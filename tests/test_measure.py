@@ -42,7 +42,7 @@ def cosine(time, amplitude, freq, degrees):
     return amplitude * np.cos(2 * math.pi * freq * time + math.radians(degrees))
 
 
-def conversion_case(folder, gain_i, gain_q, phase_i, phase_q):
+def conversion_case(folder, gain_i, gain_q, phase_i, phase_q, ratio=0.85):
     stop = START + 1 / FIF
     time = uneven_time(stop + 5e-12)
     source = 0.0632
@@ -50,6 +50,7 @@ def conversion_case(folder, gain_i, gain_q, phase_i, phase_q):
     columns = {
         "time": time,
         "rf_source": cosine(time, source, FRF, 30),
+        "rf_switch": cosine(time, ratio * source / 2, FRF, 75) + 0.01 * np.cos(2 * math.pi * FLO * time),
         "if_i": cosine(time, source / 2 * 10 ** (gain_i / 20), FIF, phase_i) + lo_feedthrough,
         "if_q": cosine(time, source / 2 * 10 ** (gain_q / 20), FIF, phase_q) - lo_feedthrough,
         "supply_w": 0.012 + 0.003 * np.sin(2 * math.pi * FLO * time),
@@ -89,15 +90,26 @@ def test_conversion_q_weaker_and_leading(tmp_path):
     assert figures["cg_db"] == pytest.approx(-9.0, abs=0.01)
     assert figures["gain_imbalance_db"] == pytest.approx(1.0, abs=0.01)
     assert figures["if_quadrature_deg"] == pytest.approx(90.0, abs=0.1)
+    assert figures["if_phase_error_deg"] == pytest.approx(0.0, abs=0.1)
     assert figures["power_mw"] == pytest.approx(12.0, abs=0.01)
+    assert figures["balun_ratio"] == pytest.approx(0.85, abs=0.002)
 
 
 def test_conversion_i_weaker_and_lagging(tmp_path):
-    conversion_case(tmp_path, gain_i=-9.5, gain_q=-8.0, phase_i=100.0, phase_q=10.0)
+    conversion_case(tmp_path, gain_i=-9.5, gain_q=-8.0, phase_i=100.0, phase_q=10.0, ratio=0.4)
     figures = measure.conversion(tmp_path)
     assert figures["cg_db"] == pytest.approx(-9.5, abs=0.01)
     assert figures["gain_imbalance_db"] == pytest.approx(-1.5, abs=0.01)
     assert figures["if_quadrature_deg"] == pytest.approx(-90.0, abs=0.1)
+    assert figures["if_phase_error_deg"] == pytest.approx(-180.0, abs=0.1)
+    assert figures["balun_ratio"] == pytest.approx(0.4, abs=0.002)
+
+
+def test_conversion_if_phase_error_sign(tmp_path):
+    conversion_case(tmp_path, gain_i=-8.0, gain_q=-8.2, phase_i=10.0, phase_q=103.0)
+    assert measure.conversion(tmp_path)["if_phase_error_deg"] == pytest.approx(3.0, abs=0.05)
+    conversion_case(tmp_path, gain_i=-8.0, gain_q=-8.2, phase_i=10.0, phase_q=96.0)
+    assert measure.conversion(tmp_path)["if_phase_error_deg"] == pytest.approx(-4.0, abs=0.05)
 
 
 def test_conversion_without_if_prints_zero_quadrature(tmp_path):
@@ -211,3 +223,61 @@ def test_unparsed_parameter_line_fails():
 def test_unknown_bench_is_a_usage_error():
     result = subprocess.run([sys.executable, str(SCRIPT), "noise"], capture_output=True, text=True)
     assert result.returncode == 2
+
+
+def settling_step(time, start, before, after, tau):
+    return np.where(time < start, before, after + (before - after) * np.exp(-(time - start) / tau))
+
+
+def rangeswitch_case(folder, taus, vce=(1.3, 1.4)):
+    first, second, stop = 5e-9, 35e-9, 65e-9
+    time = np.linspace(0, stop, 26001)
+    main_gate = np.where(time < second, settling_step(time, first, 0.80, 0.70, taus[0]),
+                         settling_step(time, second, 0.70, 0.80, taus[1]))
+    extra_gate = np.where(time < second, settling_step(time, first, 0.80, 0.0, taus[2]),
+                          settling_step(time, second, 0.0, 0.80, taus[3]))
+    ramp = np.clip(time / 1e-9, 0, 1)
+    columns = {"time": time, "gate_main": main_gate, "gate_extra": extra_gate,
+               "vce_a": vce[0] * ramp, "vce_b": vce[1] * ramp}
+    write_table(folder / "rangeswitch.txt", columns)
+    write_params(folder / "rangeswitch_params.txt", {"tfirst": first, "tsecond": second, "tstop": stop})
+
+
+def test_rangeswitch_settling_of_known_exponentials(tmp_path):
+    taus = (4e-9, 2e-9, 1e-9, 3e-9)
+    rangeswitch_case(tmp_path, taus)
+    figures, repeated = measure.rangeswitch(tmp_path)
+    steps = (0.1, 0.1, 0.8, 0.8)
+    expected = [tau * math.log(step / 5e-3) * 1e9 for tau, step in zip(taus, steps)]
+    # main falling, main rising, extra falling, extra rising
+    assert repeated["gate_settle_ns"] == pytest.approx(expected, abs=0.1)
+    assert figures["vce_max_v"] == pytest.approx(1.4, abs=1e-6)
+
+
+def test_rangeswitch_worst_vce_in_the_other_order(tmp_path):
+    rangeswitch_case(tmp_path, (1e-9, 1e-9, 1e-9, 1e-9), vce=(1.44, 1.2))
+    figures, _ = measure.rangeswitch(tmp_path)
+    assert figures["vce_max_v"] == pytest.approx(1.44, abs=1e-6)
+
+
+def test_rangeswitch_slow_gate_reads_late(tmp_path):
+    rangeswitch_case(tmp_path, (1e-9, 1e-9, 1e-9, 8e-9))
+    _, repeated = measure.rangeswitch(tmp_path)
+    assert repeated["gate_settle_ns"][3] > 25
+    assert repeated["gate_settle_ns"][:3] == pytest.approx([3.0, 3.0, 5.08], abs=0.05)
+
+
+def test_rangeswitch_ringing_gate_fails(tmp_path):
+    rangeswitch_case(tmp_path, (1e-9, 1e-9, 1e-9, 1e-9))
+    table = measure.read_table(tmp_path / "rangeswitch.txt")
+    table["gate_main"] = table["gate_main"] + 0.02 * np.sin(2 * math.pi * 1e9 * table["time"])
+    write_table(tmp_path / "rangeswitch.txt", table)
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        measure.rangeswitch(tmp_path)
+
+
+def test_rangeswitch_without_parameters_fails(tmp_path):
+    rangeswitch_case(tmp_path, (1e-9, 1e-9, 1e-9, 1e-9))
+    (tmp_path / "rangeswitch_params.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.rangeswitch(tmp_path)

@@ -1,0 +1,59 @@
+hohlweg-mixer range change with the lo running: gate-bias settling and collector-emitter stress
+.param hl=1 lo_dbm=6 flo=24e9 rsource=50
+.param tfirst=3n tsecond=27n tstop=51n tedge=100p
+.param vlo={sqrt(8*rsource*1e-3*pwr(10,lo_dbm/10))}
+.csparam tfirst={tfirst}
+.csparam tsecond={tsecond}
+.csparam tstop={tstop}
+.options reltol=1e-4 method=gear
+
+.include ../cells/hohlweg_mixer.spice
+
+xdut rf lo ifip ifin ifqp ifqn ibias hl vdd 0 hohlweg_mixer
+
+* supply and reference current
+vsupply vdd 0 {vdd}
+iref 0 ibias 100u
+
+* range pin leaves the state given by hl and returns to it
+vhl hl 0 pwl(0 {hl*vdd} {tfirst} {hl*vdd} {tfirst+tedge} {(1-hl)*vdd}
++ {tsecond} {(1-hl)*vdd} {tsecond+tedge} {hl*vdd})
+
+* lo through its 50 ohm source, rf source terminated
+vlo lo_source 0 sin(0 {vlo} {flo})
+rlo lo_source lo {rsource}
+rrf rf 0 {rsource}
+
+* if loads
+rifi ifip ifin 2k
+cifip ifip 0 200f
+cifin ifin 0 200f
+rifq ifqp ifqn 2k
+cifqp ifqp 0 200f
+cifqn ifqn 0 200f
+
+.tran 1p {tstop} 0 2p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(xdut.vgm) v(xdut.vgx)
++ v(xdut.cip) v(xdut.cin) v(xdut.cqp) v(xdut.cqn) v(xdut.cei) v(xdut.ceq)
++ v(xdut.vtail) v(xdut.xbias.erep) v(xdut.xbias.bshift) v(xdut.xbias.cm)
+run
+let gate_main = v(xdut.vgm)
+let gate_extra = v(xdut.vgx)
+let vce_ip = v(xdut.cip) - v(xdut.cei)
+let vce_in = v(xdut.cin) - v(xdut.cei)
+let vce_qp = v(xdut.cqp) - v(xdut.ceq)
+let vce_qn = v(xdut.cqn) - v(xdut.ceq)
+let vce_replica = v(xdut.vtail) - v(xdut.xbias.erep)
+let vce_shift = v(xdut.xbias.bshift) - v(xdut.xbias.cm)
+wrdata rangeswitch.txt gate_main gate_extra vce_ip vce_in vce_qp vce_qn vce_replica vce_shift
+echo "tfirst $&tfirst" > rangeswitch_params.txt
+echo "tsecond $&tsecond" >> rangeswitch_params.txt
+echo "tstop $&tstop" >> rangeswitch_params.txt
+rusage everything
+.endc
+.end
