@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/mixer.toml
 
-.PHONY: all conversion quadrature signoff test plots clean
+.PHONY: all conversion quadrature signoff test plots crossings clean
 
 all:
 	@echo "nothing to build yet: every block is a hand-written netlist"
@@ -22,6 +22,22 @@ test:
 # redraws the datasheet plots from the last whole sign-off run
 plots:
 	$(PYTHON) scripts/plots.py build/signoff/mixer/spec/conversion/tt build/signoff/mixer/spec/quadrature/tt doc/plots
+
+# shortest benches once at each crossing corner, both ranges; not part of the sign-off
+CROSSINGS := fast_hot_low_supply slow_cold_fast_passives fast_hot_slow_passives
+crossings:
+	for corner in $(CROSSINGS); do \
+	    for bench in conversion quadrature; do \
+	        $(SIGNOFF) sim design/crossings.toml $$bench --corner $$corner --at hl=1 --at lo_dbm=6 \
+	            --out build/crossings/$$corner/$$bench-high-linearity || exit 1; \
+	        $(SIGNOFF) sim design/crossings.toml $$bench --corner $$corner --at hl=0 --at lo_dbm=0 \
+	            --out build/crossings/$$corner/$$bench-low-power || exit 1; \
+	    done; \
+	    for hl in 0 1; do \
+	        $(SIGNOFF) sim design/crossings.toml stability --corner $$corner --at hl=$$hl \
+	            --out build/crossings/$$corner/stability-hl$$hl || exit 1; \
+	    done; \
+	done
 
 clean:
 	rm -rf build

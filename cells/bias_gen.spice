@@ -24,11 +24,12 @@ xsbbh vbb hl bbh vss sg13_lv_nmos w=2u l=0.13u
 xcbb vdd vbb cap_cmim w=30u l=30u
 
 * switch replica and ladder
-* rch and xcch set a time constant of about 1 ns, and the if nodes behind the rings add the rest
-xpladder taph pref vdd vdd sg13_lv_pmos w=64u l=0.5u ng=8
-xrladder taph tapl vss rppd w=2u l=7.6u b=0
-xnrep tapl tapl vch vss sg13_lv_nmos w=130u l=0.13u ng=20 ; 0.1 uA per square at 100 uA
-xrch vch vss vss rppd w=2u l=22.7u b=0
+* the ladder runs at 1 mA because it alone charges the extra gates (about 1.5 pC) when hl rises,
+* and 100 uA took 28 ns to settle against the 20 ns allowed
+xpladder taph pref vdd vdd sg13_lv_pmos w=640u l=0.5u ng=80 ; ten times pref
+xrladder taph tapl vss rppd w=20u l=7.6u b=0
+xnrep tapl tapl vch vss sg13_lv_nmos w=1300u l=0.13u ng=200 ; 0.1 uA per square at 1 mA
+xrch vch vss vss rppd w=20u l=22.7u b=0
 xcch vch vss cap_cmim w=15u l=15u
 
 * gate-line select
