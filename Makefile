@@ -1,11 +1,21 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/mixer.toml
+KLAYOUT ?= klayout
+PDK_ROOT ?= /opt/pdk
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
 
-.PHONY: all conversion quadrature signoff test plots clean
+.PHONY: all gds layout-plot conversion quadrature signoff test plots clean
 
-all:
-	@echo "nothing to build yet: every block is a hand-written netlist"
+all: gds
+
+# redrawn every time, so a patched script never leaves an old drawing behind
+gds:
+	$(KLAYOUT) -zz -r layout/core.py
+
+layout-plot: gds
+	$(KLAYOUT) -zz -r scripts/layout_plot.py
 
 conversion:
 	$(SIGNOFF) sim $(CONFIG) conversion --corner tt --samples 0
