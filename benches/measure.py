@@ -184,6 +184,24 @@ def quadrature(folder):
     }
 
 
+def polyphase(folder):
+    params = read_params(folder / "polyphase_params.txt")
+    table = read_table(folder / "polyphase.txt")
+    time = column(table, "time")
+    flo, start = params["flo"], params["tstart"]
+    stop = start + params["periods"] / flo
+    base_i = phasor(time, column(table, "base_i"), flo, start, stop)
+    base_q = phasor(time, column(table, "base_q"), flo, start, stop)
+    if min(abs(base_i), abs(base_q)) <= 0:
+        raise MeasureError("a buffer input is silent")
+    return {
+        "phase_error_deg": wrap_degrees(math.degrees(np.angle(base_i) - np.angle(base_q)) - 90.0),
+        "split_db": 20 * math.log10(abs(base_i) / abs(base_q)),
+        "vb_v": min(abs(base_i), abs(base_q)) / 2,
+        "tail_ma": mean(time, column(table, "supply_a"), start, stop) / 2 * 1e3,
+    }
+
+
 def settling_time(time, values, event, end, tolerance, final_window=2e-9):
     """Time from event until values last leave tolerance around their mean over the final window."""
     if not time[0] <= event < end - final_window <= time[-1]:
@@ -246,6 +264,7 @@ BENCHES = {
     "conversion": conversion,
     "quadrature": quadrature,
     "powerup": powerup,
+    "polyphase": polyphase,
     "rangeswitch": rangeswitch,
     "stability": stability,
 }

@@ -281,3 +281,54 @@ def test_rangeswitch_without_parameters_fails(tmp_path):
     (tmp_path / "rangeswitch_params.txt").unlink()
     with pytest.raises(measure.MeasureError):
         measure.rangeswitch(tmp_path)
+
+
+def polyphase_case(folder, lead_deg, amplitude_i, amplitude_q, supply=9e-3):
+    start, stop = 1.5e-9, 1.5e-9 + 24 / FLO
+    time = uneven_time(stop + 5e-12)
+    columns = {
+        "time": time,
+        "base_i": cosine(time, 2 * amplitude_i, FLO, 40 + lead_deg) + 0.01 * np.cos(6 * math.pi * FLO * time),
+        "base_q": cosine(time, 2 * amplitude_q, FLO, 40),
+        "supply_a": supply + 1e-3 * np.cos(4 * math.pi * FLO * time),
+    }
+    write_table(folder / "polyphase.txt", columns)
+    write_params(folder / "polyphase_params.txt", {"flo": FLO, "tstart": start, "periods": 24})
+
+
+def test_polyphase_i_leading(tmp_path):
+    polyphase_case(tmp_path, lead_deg=91.2, amplitude_i=0.2, amplitude_q=0.18)
+    figures = measure.polyphase(tmp_path)
+    assert figures["phase_error_deg"] == pytest.approx(1.2, abs=0.02)
+    assert figures["split_db"] == pytest.approx(20 * math.log10(0.2 / 0.18), abs=0.01)
+    assert figures["vb_v"] == pytest.approx(0.18, abs=1e-3)
+    assert figures["tail_ma"] == pytest.approx(4.5, abs=0.01)
+
+
+def test_polyphase_i_lagging(tmp_path):
+    polyphase_case(tmp_path, lead_deg=87.5, amplitude_i=0.08, amplitude_q=0.1, supply=8e-3)
+    figures = measure.polyphase(tmp_path)
+    assert figures["phase_error_deg"] == pytest.approx(-2.5, abs=0.02)
+    assert figures["split_db"] == pytest.approx(20 * math.log10(0.8), abs=0.01)
+    assert figures["vb_v"] == pytest.approx(0.08, abs=1e-3)
+    assert figures["tail_ma"] == pytest.approx(4.0, abs=0.01)
+
+
+def test_polyphase_garbled_table_fails():
+    result = subprocess.run(
+        [sys.executable, str(SCRIPT), "polyphase", str(CASES / "garbled_polyphase")],
+        capture_output=True,
+        text=True,
+    )
+    assert result.returncode == 1
+    assert "polyphase" in result.stderr
+    assert result.stdout == ""
+
+
+def test_polyphase_without_a_base_column_fails(tmp_path):
+    polyphase_case(tmp_path, lead_deg=90.0, amplitude_i=0.2, amplitude_q=0.2)
+    table = measure.read_table(tmp_path / "polyphase.txt")
+    del table["base_q"]
+    write_table(tmp_path / "polyphase.txt", table)
+    with pytest.raises(measure.MeasureError, match="base_q"):
+        measure.polyphase(tmp_path)
