@@ -26,9 +26,8 @@ CENTRE_GAP = 5.0
 LO_LINES = ["vss", "cip", "cin", "vss", "cqp", "cqn", "vss"]
 
 # each row, from west to east: quad, switch, device; mains west of the
-# centre gap, extra devices mirrored east of it. Every i plate has one cqp
-# and one cqn plate beside it over the two rows, and the rf crossings in
-# the centre gap pass a cip pair above the channel and a cin pair below.
+# centre gap, extra devices mirrored east of it, so each quad has four
+# devices in each row, centred on the array
 ROWS = {
     1: [("i", 4, "m"), ("q", 4, "m"), ("q", 1, "m"), ("i", 1, "m"),
         ("i", 1, "x"), ("q", 1, "x"), ("q", 4, "x"), ("i", 4, "x")],
