@@ -33,15 +33,18 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.cip) v(xdut.cin) v(xdut.cqp) v(xdut.cqn) v(xdut.cei) v(xdut.ceq)
-+ v(xdut.vtail) v(xdut.xbias.erep) v(xdut.xbias.bshift) v(xdut.xbias.cm)
++ v(xdut.vtaili) v(xdut.xbias.erepi) v(xdut.xbias.bshifti) v(xdut.xbias.cmi)
++ v(xdut.vtailq) v(xdut.xbias.erepq) v(xdut.xbias.bshiftq) v(xdut.xbias.cmq)
 run
 let vce_ip = v(xdut.cip) - v(xdut.cei)
 let vce_in = v(xdut.cin) - v(xdut.cei)
 let vce_qp = v(xdut.cqp) - v(xdut.ceq)
 let vce_qn = v(xdut.cqn) - v(xdut.ceq)
-let vce_replica = v(xdut.vtail) - v(xdut.xbias.erep)
-let vce_shift = v(xdut.xbias.bshift) - v(xdut.xbias.cm)
-wrdata powerup.txt vce_ip vce_in vce_qp vce_qn vce_replica vce_shift
+let vce_replica_i = v(xdut.vtaili) - v(xdut.xbias.erepi)
+let vce_replica_q = v(xdut.vtailq) - v(xdut.xbias.erepq)
+let vce_shift_i = v(xdut.xbias.bshifti) - v(xdut.xbias.cmi)
+let vce_shift_q = v(xdut.xbias.bshiftq) - v(xdut.xbias.cmq)
+wrdata powerup.txt vce_ip vce_in vce_qp vce_qn vce_replica_i vce_replica_q vce_shift_i vce_shift_q
 rusage everything
 .endc
 .end

@@ -43,7 +43,8 @@ save v(rf) v(vdd)
 + v(xdut.cip) v(xdut.cin) v(xdut.cqp) v(xdut.cqn) v(xdut.cei) v(xdut.ceq)
 + v(xdut.xcore.gi1m) v(xdut.xcore.gi3m)
 + v(xdut.xcore.gq1m) v(xdut.xcore.gq3m)
-+ v(xdut.vtail) v(xdut.xbias.erep) v(xdut.xbias.bshift) v(xdut.xbias.cm)
++ v(xdut.vtaili) v(xdut.xbias.erepi) v(xdut.xbias.bshifti) v(xdut.xbias.cmi)
++ v(xdut.vtailq) v(xdut.xbias.erepq) v(xdut.xbias.bshiftq) v(xdut.xbias.cmq)
 + @n.xdut.xbufi.xtail.nsg13_lv_nmos[ids] @n.xdut.xbufq.xtail.nsg13_lv_nmos[ids]
 run
 let rf_port = v(rf)
@@ -61,8 +62,10 @@ let vce_ip = v(xdut.cip) - v(xdut.cei)
 let vce_in = v(xdut.cin) - v(xdut.cei)
 let vce_qp = v(xdut.cqp) - v(xdut.ceq)
 let vce_qn = v(xdut.cqn) - v(xdut.ceq)
-let vce_replica = v(xdut.vtail) - v(xdut.xbias.erep)
-let vce_shift = v(xdut.xbias.bshift) - v(xdut.xbias.cm)
+let vce_replica_i = v(xdut.vtaili) - v(xdut.xbias.erepi)
+let vce_replica_q = v(xdut.vtailq) - v(xdut.xbias.erepq)
+let vce_shift_i = v(xdut.xbias.bshifti) - v(xdut.xbias.cmi)
+let vce_shift_q = v(xdut.xbias.bshiftq) - v(xdut.xbias.cmq)
 let vbc_ip = v(xdut.bip) - v(xdut.cip)
 let vbc_in = v(xdut.bin) - v(xdut.cin)
 let vbc_qp = v(xdut.bqp) - v(xdut.cqp)
@@ -71,7 +74,7 @@ let tailvds_i = v(xdut.cei)
 let tailvds_q = v(xdut.ceq)
 let tailid_i = @n.xdut.xbufi.xtail.nsg13_lv_nmos[ids]
 let tailid_q = @n.xdut.xbufq.xtail.nsg13_lv_nmos[ids]
-wrdata quadrature.txt rf_port gate_i gate_q gsingle_ip gsingle_in gsingle_qp gsingle_qn coll_ip coll_in coll_qp coll_qn vce_ip vce_in vce_qp vce_qn vce_replica vce_shift vbc_ip vbc_in vbc_qp vbc_qn tailvds_i tailvds_q tailid_i tailid_q
+wrdata quadrature.txt rf_port gate_i gate_q gsingle_ip gsingle_in gsingle_qp gsingle_qn coll_ip coll_in coll_qp coll_qn vce_ip vce_in vce_qp vce_qn vce_replica_i vce_replica_q vce_shift_i vce_shift_q vbc_ip vbc_in vbc_qp vbc_qn tailvds_i tailvds_q tailid_i tailid_q
 echo "flo $&flo" > quadrature_params.txt
 echo "tstart $&tstart" >> quadrature_params.txt
 echo "periods $&periods" >> quadrature_params.txt

@@ -1,16 +1,22 @@
-hohlweg-mixer tail replica loop, opened on the tail gate line
+hohlweg-mixer tail replica loop at its lo-on operating point, opened on the i gate line
 .param hl=1
+.param rise={hl > 0.5 ? 0.09 : 0.06}
 .options reltol=1e-4 method=gear
 
-xbias ibias hl vch vgm vgx vbb vtail gate cei ceq vdd 0 bias_gen
-xbufi vbb vbb cip cin cei gate vdd 0 lo_buffer
-xbufq vbb vbb cqp cqn ceq gate vdd 0 lo_buffer
+xbias ibias hl vch vgm vgx vbb vtaili vtailq gatei vtailq cei ceq vdd 0 bias_gen
 
-* the break takes the tail gates off the driver, so a second pair of buffers restores its load;
-* their bases hang on a copy of vbb, so their base current opens no second loop through the vbb drop
-xloadi lbb lbb lip lin lei vtail vdd 0 lo_buffer
-xloadq lbb lbb lqp lqn leq vtail vdd 0 lo_buffer
+* the lo lifts the mean of each common emitter; a dc offset on the bases puts it there
+vrisei bi vbb {rise}
+vriseq bq vbb {rise}
+xbufi bi bi cip cin cei gatei vdd 0 lo_buffer
+xbufq bq bq cqp cqn ceq vtailq vdd 0 lo_buffer
+
+* the break takes the tail and replica gates off the driver, so copies restore its load;
+* the copy buffer takes its bases from a copy of vbb, so its base current opens no second loop
+xloadi lb lb lip lin lei vtaili vdd 0 lo_buffer
+vriseload lb lbb {rise}
 ecopy lbb 0 vbb 0 1
+xrgload lei vtaili 0 0 sg13_lv_nmos w=16u l=0.13u ng=4
 
 * supply, reference current and range pin
 vsupply vdd 0 {vdd}
@@ -18,8 +24,8 @@ iref 0 ibias 100u
 vhl hl 0 {hl*vdd}
 
 * loop break: the inductor carries the dc, the capacitor brings in the test signal
-lbreak vtail gate 1k
-cinject gate inject 1
+lbreak vtaili gatei 1k
+cinject gatei inject 1
 vinject inject 0 dc 0 ac 1
 
 .ac dec 40 1k 100g
@@ -28,9 +34,11 @@ vinject inject 0 dc 0 ac 1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vtail) v(gate)
+save v(vtaili) v(gatei) v(cei) @n.xbufi.xtail.nsg13_lv_nmos[ids]
+op
+print v(cei) @n.xbufi.xtail.nsg13_lv_nmos[ids] v(vtaili)
 run
-let loop = -v(vtail) / v(gate)
+let loop = -v(vtaili) / v(gatei)
 let loop_re = real(loop)
 let loop_im = imag(loop)
 wrdata stability.txt loop_re loop_im

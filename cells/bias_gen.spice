@@ -1,4 +1,4 @@
-.subckt bias_gen ibias hl vch vgm vgx vbb vtail vrg cei ceq vdd vss
+.subckt bias_gen ibias hl vch vgm vgx vbb vtaili vtailq vrgi vrgq cei ceq vdd vss
 
 * reference mirror
 * stacked pairs (long bottom, wide top) hold the mirror ratio over the 0.45 to 0.85 V drain swing.
@@ -15,7 +15,7 @@ xninv hlb hl vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * vbb drop from vdd
 * the buffer base currents (12 to 22 uA at tt) also flow in rbb, so the sinks are sized below 0.1 V on their own
-xrbb vdd vbb vss rppd w=2u l=7.1u b=0
+xrbb vdd vbb vss rppd w=2u l=5.6u b=0
 xnbb vbb ibias nbb vss sg13_lv_nmos w=36u l=0.25u ng=9
 xnbbb nbb ibias vss vss sg13_lv_nmos w=4.5u l=1u ng=9
 xnbbh bbh ibias nbbh vss sg13_lv_nmos w=20u l=0.25u ng=5
@@ -42,26 +42,39 @@ xnoff vgx hlb vss vss sg13_lv_nmos w=2u l=0.13u
 xcgm vgm vss cap_cmim w=15u l=15u
 xcgx vgx vss cap_cmim w=15u l=15u
 
-* common-emitter sense
-xrsi cei cm vss rppd w=2u l=3u b=0
-xrsq ceq cm vss rppd w=2u l=3u b=0
-xccm cm vss cap_cmim w=14u l=14u
+* common-emitter sense, one per buffer
+* each buffer gets its own loop because the i and q common emitters differ by
+* up to 16 mV with the lo on, which a shared gate line turns into a 6 % tail split
+xrsi cei cmi vss rppd w=4u l=2u b=0
+xccmi cmi vss cap_cmim w=7u l=7u
+xrsq ceq cmq vss rppd w=4u l=2u b=0
+xccmq cmq vss cap_cmim w=7u l=7u
 
 * emitter level shift
-* qshift runs at two thirds of the emitter density of qrep, which takes back the drop of its own 50 uA in the sense resistors
-xpshift bshift pref vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4
-xqshift bshift bshift cm vss npn13G2 Nx=1
-xcshift bshift vss cap_cmim w=10u l=10u
+* qrep runs at 1.3 times the emitter density of qshift, which takes back the
+* drop of the 50 uA shift current in the sense resistor
+xpshifti bshifti pref vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4
+xqshifti bshifti bshifti cmi vss npn13G2 Nx=1
 
-* tail replica loop
-* the tail source gate lags pref, so the replica path is up before vtail can rise and the tails never run away at power-up
-xrptail pref ptail vss rppd w=0.5u l=6u b=0
-xptail vtail ptail vdd vdd sg13_lv_pmos w=288u l=0.5u ng=36 ; 0.45 mA
-xqrep vtail bshift erep vss npn13G2 Nx=6
-xnrept erep vrg vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ; tenth of a tail
-* kept small because the tail gates already load this line, and the loop must settle within a few ns of the lo start
-xctail vtail vss cap_cmim w=10u l=10u
-cw_vtail vtail vss 5f
-cw_erep erep vss 2f
+xpshiftq bshiftq pref vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4
+xqshiftq bshiftq bshiftq cmq vss npn13G2 Nx=1
+
+* tail replica loops
+* the tail source gates lag pref, so the replica path is up before vtail can
+* rise and the tails never run away at power-up. the bypass to vdd holds the
+* source gate against the gate-line swing, which it would otherwise couple in
+* and release with the slow delay time constant.
+xrptail pref ptail vss rppd w=1u l=6u b=0
+xcptail vdd ptail cap_cmim w=20u l=20u
+xptaili vtaili ptail vdd vdd sg13_lv_pmos w=288u l=0.5u ng=36 ; 0.45 mA
+xqrepi vtaili bshifti erepi vss npn13G2 Nx=7
+xnrepi erepi vrgi vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ; tenth of a tail
+xptailq vtailq ptail vdd vdd sg13_lv_pmos w=288u l=0.5u ng=36
+xqrepq vtailq bshiftq erepq vss npn13G2 Nx=7
+xnrepq erepq vrgq vss vss sg13_lv_nmos w=16u l=0.13u ng=4
+cw_vtaili vtaili vss 5f
+cw_erepi erepi vss 2f
+cw_vtailq vtailq vss 5f
+cw_erepq erepq vss 2f
 
 .ends bias_gen

@@ -11,7 +11,7 @@ xqp cp bp ce vss npn13G2 Nx=5
 xqn cn bn ce vss npn13G2 Nx=5
 
 * tail
-xtail ce vtail vss vss sg13_lv_nmos w=80u l=0.13u ng=20
+xtail ce vtail vss vss sg13_lv_nmos w=160u l=0.13u ng=40
 
 * loads
 * the inductor resonates with the switch gates and the pair alone, the
