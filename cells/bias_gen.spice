@@ -8,6 +8,9 @@ xnrefb nref ibias vss vss sg13_lv_nmos w=5u l=1u ng=10 ; 10 uA per finger pair
 xnpref pref ibias npref vss sg13_lv_nmos w=40u l=0.25u ng=10 ; 100 uA into pref
 xnprefb npref ibias vss vss sg13_lv_nmos w=5u l=1u ng=10
 xppref pref pref vdd vdd sg13_lv_pmos w=64u l=0.5u ng=8 ; 12.5 uA per finger
+* the operating-point search starts ibias at a diode voltage. from zero its first
+* newton step can throw the hbt self-heating into nan, after which every fallback fails.
+.nodeset v(ibias)=0.6
 
 * range select
 xpinv hlb hl vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -60,16 +63,27 @@ xpshiftq bshiftq pref vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4
 xqshiftq bshiftq bshiftq cmq vss npn13G2 Nx=1
 
 * tail replica loops
-* the tail source gates lag pref, so the replica path is up before vtail can
-* rise and the tails never run away at power-up. the bypass to vdd holds the
-* source gate against the gate-line swing, which it would otherwise couple in
-* and release with the slow delay time constant.
-xrptail pref ptail vss rppd w=1u l=6u b=0
-xcptail vdd ptail cap_cmim w=20u l=20u
-xptaili vtaili ptail vdd vdd sg13_lv_pmos w=288u l=0.5u ng=36 ; 0.45 mA
+* the tail sources are cascoded, so the mirror ratio holds over the 0.3 to 0.8 V
+* that the gate lines see, and rtcas leaves about 0.13 V across each source device.
+* ccas and cptail hold the source and cascode gates against the gate-line step at
+* the lo start, which would otherwise come back through cgd as a slow tail drift.
+xntref tcas ibias ntref vss sg13_lv_nmos w=40u l=0.25u ng=10 ; 100 uA
+xntrefb ntref ibias vss vss sg13_lv_nmos w=5u l=1u ng=10
+xrtcas tref tcas vss rppd w=1u l=5.5u b=0 ; 1.5 kohm
+xccas vdd tcas cap_cmim w=25u l=25u
+xptref tsrc tref vdd vdd sg13_lv_pmos w=32.5u l=0.25u ng=8 ; 4.43 to 1 centres the tails over the corners
+xptrefc tref tcas tsrc vdd sg13_lv_pmos w=32.5u l=0.25u ng=8
+
+* the tail source gates lag tref, so the replica path is up before vtail can
+* rise and the tails never run away at power-up
+xrptail tref ptail vss rppd w=1u l=6u b=0
+xcptail vdd ptail cap_cmim w=15u l=15u
+xptaili si ptail vdd vdd sg13_lv_pmos w=144u l=0.25u ng=36 ; 0.45 mA, short for a small gate load on tref
+xpcasi vtaili tcas si vdd sg13_lv_pmos w=144u l=0.25u ng=36
 xqrepi vtaili bshifti erepi vss npn13G2 Nx=7
 xnrepi erepi vrgi vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ; tenth of a tail
-xptailq vtailq ptail vdd vdd sg13_lv_pmos w=288u l=0.5u ng=36
+xptailq sq ptail vdd vdd sg13_lv_pmos w=144u l=0.25u ng=36
+xpcasq vtailq tcas sq vdd sg13_lv_pmos w=144u l=0.25u ng=36
 xqrepq vtailq bshiftq erepq vss npn13G2 Nx=7
 xnrepq erepq vrgq vss vss sg13_lv_nmos w=16u l=0.13u ng=4
 cw_vtaili vtaili vss 5f
