@@ -242,12 +242,52 @@ def stability(folder):
     return {"phase_margin_deg": margin, "unity_gain_hz": math.exp(log_freq)}
 
 
+def period_means(time, values, period, start, stop):
+    """Mean of each whole period from start to stop, with the time at the end of each."""
+    count = int(math.floor((stop - start) / period + 1e-6))
+    if count < 1:
+        raise MeasureError(f"no whole period of {period:g} s between {start:g} and {stop:g} s")
+    ends = start + period * np.arange(1, count + 1)
+    return ends, np.array([mean(time, values, end - period, end) for end in ends])
+
+
+def step(folder):
+    params = read_params(folder / "step_params.txt")
+    table = read_table(folder / "step.txt")
+    time = column(table, "time")
+    period = 1 / params["flo"]
+    when, band = params["tstep"], params["band"]
+    stop = time[-1]
+    final = 16 * period
+    settle = []
+    change = []
+    for tail in columns(table, "tailid_"):
+        before = mean(time, tail, when - 8 * period, when)
+        after = mean(time, tail, stop - final, stop)
+        moved = after - before
+        if before <= 0 or abs(moved) < 1e-3 * abs(before):
+            raise MeasureError("the tail current did not follow the step")
+        # the final window stands in for the settled value, so its drift, carried
+        # over the whole time after the step, must stay inside the band
+        early = mean(time, tail, stop - final, stop - final / 2)
+        late = mean(time, tail, stop - final / 2, stop)
+        if abs(late - early) * (stop - when) / (final / 2) > band * abs(moved):
+            raise MeasureError("the tail current is still moving at the end of the run")
+        ends, means = period_means(time, tail, period, when, stop)
+        outside = np.nonzero(np.abs(means - after) > band * abs(moved))[0]
+        settled = ends[outside[-1]] if outside.size else when
+        settle.append((settled - when) * 1e9)
+        change.append(100 * moved / before)
+    return {"settling_ns": max(settle)}, {"tail_step_pct": change}
+
+
 BENCHES = {
     "conversion": conversion,
     "quadrature": quadrature,
     "powerup": powerup,
     "rangeswitch": rangeswitch,
     "stability": stability,
+    "step": step,
 }
 
 

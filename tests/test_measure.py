@@ -281,3 +281,49 @@ def test_rangeswitch_without_parameters_fails(tmp_path):
     (tmp_path / "rangeswitch_params.txt").unlink()
     with pytest.raises(measure.MeasureError):
         measure.rangeswitch(tmp_path)
+
+
+def step_case(folder, taus, moved=0.05, ripple=0.3e-3, stop=20e-9):
+    when = 2e-9
+    time = uneven_time(stop)
+    columns = {"time": time}
+    for name, tau in zip(("tailid_i", "tailid_q"), taus):
+        settled = settling_step(time, when, 4.5e-3, 4.5e-3 * (1 + moved), tau)
+        columns[name] = settled + ripple * np.cos(4 * math.pi * FLO * time)
+    write_table(folder / "step.txt", columns)
+    write_params(folder / "step_params.txt", {"flo": FLO, "tstep": when, "band": 0.1})
+
+
+def test_step_settling_of_known_exponentials(tmp_path):
+    step_case(tmp_path, (1e-9, 2e-9))
+    figures, repeated = measure.step(tmp_path)
+    # the slower tail reaches 10 % of its step after tau ln 10, read at the end of a period
+    assert figures["settling_ns"] == pytest.approx(2 * math.log(10), abs=0.05)
+    assert repeated["tail_step_pct"] == pytest.approx([5.0, 5.0], abs=0.01)
+
+
+def test_step_down_reads_a_negative_change(tmp_path):
+    step_case(tmp_path, (0.5e-9, 0.5e-9), moved=-0.05)
+    figures, repeated = measure.step(tmp_path)
+    assert figures["settling_ns"] == pytest.approx(0.5 * math.log(10), abs=0.05)
+    assert repeated["tail_step_pct"] == pytest.approx([-5.0, -5.0], abs=0.01)
+
+
+def test_step_still_moving_at_the_end_fails(tmp_path):
+    step_case(tmp_path, (1e-9, 8e-9))
+    with pytest.raises(measure.MeasureError, match="still moving"):
+        measure.step(tmp_path)
+
+
+def test_step_that_the_tail_ignores_fails(tmp_path):
+    step_case(tmp_path, (1e-9, 1e-9), moved=0.0)
+    with pytest.raises(measure.MeasureError, match="did not follow"):
+        measure.step(tmp_path)
+
+
+def test_step_without_tail_columns_fails(tmp_path):
+    step_case(tmp_path, (1e-9, 1e-9))
+    table = measure.read_table(tmp_path / "step.txt")
+    write_table(tmp_path / "step.txt", {"time": table["time"], "gate_i": table["tailid_i"]})
+    with pytest.raises(measure.MeasureError, match="no column"):
+        measure.step(tmp_path)
