@@ -1,6 +1,6 @@
 hohlweg-mixer tail replica loop at its lo-on operating point, opened on the i gate line
 .param hl=1
-.param rise={hl > 0.5 ? 0.09 : 0.06}
+.param rise={hl > 0.5 ? 0.09 : 0.03}
 .options reltol=1e-4 method=gear
 
 xbias ibias hl vch vgm vgx vbb vtaili vtailq gatei vtailq cei ceq vdd 0 bias_gen
