@@ -1,7 +1,7 @@
 hohlweg-mixer lo quadrature at the switch gates, lo-to-rf isolation and buffer stress
 .param hl=1 lo_dbm=6 flo=24e9
 .param rsource=50
-.param tstart=1.5n periods=24 tstop={tstart+periods/flo}
+.param tstart=1n periods=24 tstop={tstart+periods/flo}
 .param vlo={sqrt(8*rsource*1e-3*pwr(10,lo_dbm/10))}
 .csparam flo={flo}
 .csparam tstart={tstart}
