@@ -25,14 +25,17 @@ CENTRE_GAP = 5.0
 # runs beside a q line
 LO_LINES = ["vss", "cip", "cin", "vss", "cqp", "cqn", "vss"]
 
-# each row, from west to east: quad, switch, device; mains west of the
-# centre gap, extra devices mirrored east of it, so each quad has four
-# devices in each row, centred on the array
+# each row, from west to east: quad, switch, device, with the mains west of
+# the centre gap and the extras east of it, so each quad has four devices
+# in each row; both devices of a column hang on one lo line, so no tongue
+# runs beside another line's tongue, no plate sits beside its partner's
+# plate, and every lo line has as many neighbours of the same sign as of
+# the opposite sign in the other pair
 ROWS = {
-    1: [("i", 4, "m"), ("q", 4, "m"), ("q", 1, "m"), ("i", 1, "m"),
-        ("i", 1, "x"), ("q", 1, "x"), ("q", 4, "x"), ("i", 4, "x")],
-    -1: [("i", 2, "m"), ("q", 3, "m"), ("q", 2, "m"), ("i", 3, "m"),
-         ("i", 3, "x"), ("q", 2, "x"), ("q", 3, "x"), ("i", 2, "x")],
+    1: [("q", 4, "m"), ("i", 4, "m"), ("q", 1, "m"), ("i", 1, "m"),
+        ("i", 1, "x"), ("q", 4, "x"), ("i", 4, "x"), ("q", 1, "x")],
+    -1: [("q", 3, "m"), ("i", 3, "m"), ("q", 2, "m"), ("i", 2, "m"),
+         ("i", 2, "x"), ("q", 3, "x"), ("i", 3, "x"), ("q", 2, "x")],
 }
 # the rf buses swap places between the rows, so rfp and rfn see the same
 # neighbours and the same load
@@ -193,13 +196,12 @@ def draw_switch(x0, sign, gate, lo, rf, intermediate):
     tx, ty = unit.point(device_x - 2.0, sum(vss_y) / 2)
     top.insert(pya.DCellInstArray(tap.cell_index(), pya.DTrans(tx - 0.39, ty - 0.39)))
 
-    # lo tongue from the bottom plate down to its line, offset between the
-    # rows so that the two tongues of one column never meet
+    # lo tongue from the bottom plate down to its line, where it meets the
+    # tongue of the other row
     line = [k for k, name in enumerate(LO_LINES) if name == lo][0]
     end = sign * lo_y[line]
-    x = tongue_x + sign * 1.0
-    unit.box("m5", x, end - 0.4, x + 1.0, plate_y + 0.1)
-    via(*unit.point(x + 0.5, end), "m4", "m5")
+    unit.box("m5", tongue_x, end - 0.4, tongue_x + 1.0, plate_y + 0.1)
+    via(*unit.point(tongue_x + 0.5, end), "m4", "m5")
 
 
 for sign, row in ROWS.items():
