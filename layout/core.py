@@ -25,12 +25,11 @@ CENTRE_GAP = 5.0
 # runs beside a q line
 LO_LINES = ["vss", "cip", "cin", "vss", "cqp", "cqn", "vss"]
 
-# each row, from west to east: quad, switch, device, with the mains west of
-# the centre gap and the extras east of it, so each quad has four devices
-# in each row; both devices of a column hang on one lo line, so no tongue
-# runs beside another line's tongue, no plate sits beside its partner's
-# plate, and every lo line has as many neighbours of the same sign as of
-# the opposite sign in the other pair
+# each row, from west to east: quad, switch, device, with the mains west
+# of the centre gap and the extras east of it
+# both rows of a column feed one lo line, and no plate sits beside its
+# partner's plate, because plates and tongues side by side would load one
+# lo pair more than the other
 ROWS = {
     1: [("q", 4, "m"), ("i", 4, "m"), ("q", 1, "m"), ("i", 1, "m"),
         ("i", 1, "x"), ("q", 4, "x"), ("i", 4, "x"), ("q", 1, "x")],
