@@ -1,6 +1,6 @@
 hohlweg-mixer range change with the lo running: gate-bias settling and collector-emitter stress
 .param hl=1 lo_dbm=6 flo=24e9 rsource=50
-.param tfirst=3n tsecond=27n tstop=51n tedge=100p
+.param tfirst=1.5n tsecond=23.5n tstop=45.5n tedge=100p
 .param vlo={sqrt(8*rsource*1e-3*pwr(10,lo_dbm/10))}
 .csparam tfirst={tfirst}
 .csparam tsecond={tsecond}
