@@ -14,11 +14,11 @@ xqn cn bn ce vss npn13G2 Nx=5
 xtail ce vtail vss vss sg13_lv_nmos w=160u l=0.13u ng=40
 
 * loads
-* the inductor resonates with the switch gates and the pair alone, the
-* rppd sets rp near 135 ohm
+* the inductor resonates with the extracted lo lines, the switch gates and the pair, with no
+* added capacitor; the rppd sets rp near 140 ohm
 xlp vdd cp load_inductor
 xln vdd cn load_inductor
-xrp vdd cp vss rppd w=2u l=1.04u       ; 170 ohm
-xrn vdd cn vss rppd w=2u l=1.04u
+xrp vdd cp vss rppd w=2u l=1.21u ; 198 ohm
+xrn vdd cn vss rppd w=2u l=1.21u
 
 .ends lo_buffer
