@@ -33,24 +33,24 @@ test:
 plots:
 	$(PYTHON) scripts/plots.py build/signoff/mixer/spec/conversion/tt build/signoff/mixer/spec/quadrature/tt doc/plots
 
-# shortest benches once at each crossing corner, both ranges; not part of the sign-off.
+# shortest benches once at each crossing corner, both ranges; not part of the sign-off, and a missed row fails the target only after every run
 # temp and vdd are given again because rows of the sign-off sweep them
 CROSSINGS := fast_hot_low_supply:70:1.08 slow_cold_fast_passives:0:1.08 fast_hot_slow_passives:70:1.32
 crossings: gds
-	for entry in $(CROSSINGS); do \
+	status=0; for entry in $(CROSSINGS); do \
 	    corner=$${entry%%:*}; rest=$${entry#*:}; temp=$${rest%%:*}; vdd=$${rest#*:}; \
 	    fixed="--samples 0 --at temp=$$temp --at vdd=$$vdd --at flo=24e9"; \
 	    for bench in conversion quadrature; do \
 	        $(SIGNOFF) sim design/crossings.toml $$bench --corner $$corner $$fixed --at hl=1 --at lo_dbm=6 \
-	            --out build/crossings/$$corner/$$bench-high-linearity || exit 1; \
+	            --out build/crossings/$$corner/$$bench-high-linearity || status=1; \
 	        $(SIGNOFF) sim design/crossings.toml $$bench --corner $$corner $$fixed --at hl=0 --at lo_dbm=0 \
-	            --out build/crossings/$$corner/$$bench-low-power || exit 1; \
+	            --out build/crossings/$$corner/$$bench-low-power || status=1; \
 	    done; \
 	    for hl in 0 1; do \
 	        $(SIGNOFF) sim design/crossings.toml stability --corner $$corner --samples 0 --at hl=$$hl \
-	            --out build/crossings/$$corner/stability-hl$$hl || exit 1; \
+	            --out build/crossings/$$corner/stability-hl$$hl || status=1; \
 	    done; \
-	done
+	done; exit $$status
 
 clean:
 	rm -rf build
