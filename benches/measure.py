@@ -163,12 +163,15 @@ def quadrature(folder):
     isolation = params["lo_dbm"] - 10 * math.log10(leak_watt / 1e-3)
     collectors = [abs(phasor(time, x, flo, start, stop)) for x in columns(table, "coll_")]
     gates = [abs(phasor(time, x, flo, start, stop)) for x in columns(table, "gsingle_")]
+    bases = [abs(phasor(time, x, flo, start, stop)) for x in columns(table, "vb_")]
     figures = {
         "phase_error_deg": phase_error,
         "lo_rf_isolation_db": isolation,
         "vce_max_v": max(float(np.max(x)) for x in columns(table, "vce_")),
         "a_v": float(np.mean(collectors)),
         "a_g_v": min(gates),
+        "vb_min_v": min(bases),
+        "vb_max_v": max(bases),
         "vbc_max_v": max(float(np.max(x)) for x in columns(table, "vbc_")),
         "tail_vds_min_v": min(mean(time, x, start, stop) for x in columns(table, "tailvds_")),
     }

@@ -53,6 +53,10 @@ let gsingle_ip = v(xdut.xcore.gi1m)
 let gsingle_in = v(xdut.xcore.gi3m)
 let gsingle_qp = v(xdut.xcore.gq1m)
 let gsingle_qn = v(xdut.xcore.gq3m)
+let vb_ip = v(xdut.bip)
+let vb_in = v(xdut.bin)
+let vb_qp = v(xdut.bqp)
+let vb_qn = v(xdut.bqn)
 let coll_ip = v(xdut.cip)
 let coll_in = v(xdut.cin)
 let coll_qp = v(xdut.cqp)
@@ -71,7 +75,7 @@ let tailvds_i = v(xdut.cei)
 let tailvds_q = v(xdut.ceq)
 let tailid_i = @n.xdut.xbufi.xtail.nsg13_lv_nmos[ids]
 let tailid_q = @n.xdut.xbufq.xtail.nsg13_lv_nmos[ids]
-wrdata quadrature.txt rf_port gate_i gate_q gsingle_ip gsingle_in gsingle_qp gsingle_qn coll_ip coll_in coll_qp coll_qn vce_ip vce_in vce_qp vce_qn vce_replica vce_shift vbc_ip vbc_in vbc_qp vbc_qn tailvds_i tailvds_q tailid_i tailid_q
+wrdata quadrature.txt rf_port gate_i gate_q gsingle_ip gsingle_in gsingle_qp gsingle_qn vb_ip vb_in vb_qp vb_qn coll_ip coll_in coll_qp coll_qn vce_ip vce_in vce_qp vce_qn vce_replica vce_shift vbc_ip vbc_in vbc_qp vbc_qn tailvds_i tailvds_q tailid_i tailid_q
 echo "flo $&flo" > quadrature_params.txt
 echo "tstart $&tstart" >> quadrature_params.txt
 echo "periods $&periods" >> quadrature_params.txt

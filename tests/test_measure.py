@@ -132,6 +132,10 @@ def quadrature_case(folder, lead_deg, vce, tails, lo_dbm=6.0):
         "coll_in": cosine(time, 0.36, FLO, 180) + 1.2,
         "gsingle_ip": cosine(time, 0.31, FLO, 0) + 0.8,
         "gsingle_in": cosine(time, 0.33, FLO, 180) + 0.8,
+        "vb_ip": cosine(time, 0.12, FLO, 90) + 0.95,
+        "vb_in": cosine(time, 0.10, FLO, 270) + 0.95,
+        "vb_qp": cosine(time, 0.09, FLO, 0) + 0.95,
+        "vb_qn": cosine(time, 0.14, FLO, 180) + 0.95,
         "vce_a": vce[0] * ramp,
         "vce_b": vce[1] * ramp,
         "vbc_a": 0.2 * ramp + 0.1 * np.cos(2 * math.pi * FLO * time),
@@ -156,6 +160,8 @@ def test_quadrature_figures(tmp_path):
     assert figures["vce_max_v"] == pytest.approx(1.4, abs=1e-6)
     assert figures["a_v"] == pytest.approx(0.37, abs=1e-3)
     assert figures["a_g_v"] == pytest.approx(0.31, abs=1e-3)
+    assert figures["vb_min_v"] == pytest.approx(0.09, abs=1e-3)
+    assert figures["vb_max_v"] == pytest.approx(0.14, abs=1e-3)
     assert figures["vbc_max_v"] == pytest.approx(0.3, abs=2e-3)
     assert figures["tail_vds_min_v"] == pytest.approx(0.12, abs=1e-3)
     assert repeated["tail_ma"] == pytest.approx([4.4 * 1.01, 4.6 * 0.995], abs=1e-4)
@@ -281,3 +287,11 @@ def test_rangeswitch_without_parameters_fails(tmp_path):
     (tmp_path / "rangeswitch_params.txt").unlink()
     with pytest.raises(measure.MeasureError):
         measure.rangeswitch(tmp_path)
+
+
+def test_quadrature_without_base_probes_fails(tmp_path):
+    quadrature_case(tmp_path, lead_deg=90.0, vce=(1.3, 1.4), tails=(4.5e-3, 4.5e-3))
+    table = measure.read_table(tmp_path / "quadrature.txt")
+    write_table(tmp_path / "quadrature.txt", {name: x for name, x in table.items() if not name.startswith("vb_")})
+    with pytest.raises(measure.MeasureError, match="vb_"):
+        measure.quadrature(tmp_path)
