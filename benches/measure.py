@@ -187,6 +187,54 @@ def quadrature(folder):
     }
 
 
+def input_compression(levels, gains, drop=1.0):
+    """Input power where the gain first falls drop dB below its value at the lowest level."""
+    order = np.argsort(levels)
+    levels = np.asarray(levels, dtype=float)[order]
+    gains = np.asarray(gains, dtype=float)[order]
+    if levels.size < 3 or np.any(np.diff(levels) <= 0):
+        raise MeasureError("compression needs at least three distinct input levels")
+    target = gains[0] - drop
+    below = np.nonzero(gains < target)[0]
+    if below.size == 0:
+        raise MeasureError(f"the gain falls by less than {drop:g} dB up to {levels[-1]:g} dBm")
+    k = below[0]
+    if k == 1:
+        raise MeasureError(f"the gain already falls by {drop:g} dB at the second level, {levels[1]:g} dBm")
+    fraction = (gains[k - 1] - target) / (gains[k - 1] - gains[k])
+    return float(levels[k - 1] + fraction * (levels[k] - levels[k - 1]))
+
+
+def compression(folder):
+    params = read_params(folder / "compression_params.txt")
+    try:
+        text = (folder / "compression_levels.txt").read_text()
+        levels = [float(line) for line in text.split()]
+    except OSError as error:
+        raise MeasureError(f"compression_levels.txt: {error.strerror}") from None
+    except ValueError:
+        raise MeasureError("compression_levels.txt: a level is not a number") from None
+    flo, frf, start = params["flo"], params["frf"], params["tstart"]
+    fif = abs(frf - flo)
+    stop = start + 1 / fif
+    gains = {"i": [], "q": []}
+    for level in levels:
+        table = read_table(folder / f"compression_{level:g}.txt")
+        time = column(table, "time")
+        source = abs(phasor(time, column(table, "rf_source"), frf, start, stop))
+        expected = math.sqrt(8 * params["rsource"] * 1e-3 * 10 ** (level / 10))
+        if abs(source / expected - 1) > 0.01:
+            raise MeasureError(f"the rf source reads {source:g} V at {level:g} dBm, not {expected:g} V")
+        for channel in gains:
+            value = abs(phasor(time, column(table, f"if_{channel}"), fif, start, stop))
+            gains[channel].append(20 * math.log10(max(value, 1e-30) / (source / 2)))
+    points = [input_compression(levels, gains[channel]) for channel in gains]
+    return {
+        "p1db_in_dbm": min(points),
+        "cg_small_signal_db": min(gains[channel][int(np.argmin(levels))] for channel in gains),
+    }
+
+
 def settling_time(time, values, event, end, tolerance, final_window=2e-9):
     """Time from event until values last leave tolerance around their mean over the final window."""
     if not time[0] <= event < end - final_window <= time[-1]:
@@ -247,6 +295,7 @@ def stability(folder):
 
 BENCHES = {
     "conversion": conversion,
+    "compression": compression,
     "quadrature": quadrature,
     "powerup": powerup,
     "rangeswitch": rangeswitch,

@@ -295,3 +295,66 @@ def test_quadrature_without_base_probes_fails(tmp_path):
     write_table(tmp_path / "quadrature.txt", {name: x for name, x in table.items() if not name.startswith("vb_")})
     with pytest.raises(measure.MeasureError, match="vb_"):
         measure.quadrature(tmp_path)
+
+
+def compressed_gain(levels, p1db, small_signal=-6.0):
+    # rapp-like limiter with smoothness 2, whose gain is 1 dB down exactly at p1db
+    power = 10 ** (np.asarray(levels) / 10)
+    knee = 10 ** (p1db / 10) / (10 ** (0.2) - 1) ** 0.5
+    return small_signal - 5 * np.log10(1 + (power / knee) ** 2)
+
+
+def compression_case(folder, p1db_i, p1db_q, levels=(-20, -10, -6, -4, -2, 0, 2, 4, 6, 8)):
+    start = 1e-9
+    stop = start + 1 / FIF
+    time = uneven_time(stop + 5e-12)
+    for level in levels:
+        source = math.sqrt(8 * 50 * 1e-3 * 10 ** (level / 10))
+        gain_i = compressed_gain([level], p1db_i)[0]
+        gain_q = compressed_gain([level], p1db_q)[0] - 0.3
+        write_table(
+            folder / f"compression_{level:g}.txt",
+            {
+                "time": time,
+                "rf_source": cosine(time, source, FRF, 0),
+                "if_i": cosine(time, source / 2 * 10 ** (gain_i / 20), FIF, 30),
+                "if_q": cosine(time, source / 2 * 10 ** (gain_q / 20), FIF, 120),
+            },
+        )
+    write_params(folder / "compression_params.txt", {"flo": FLO, "frf": FRF, "tstart": start, "rsource": 50.0})
+    (folder / "compression_levels.txt").write_text("".join(f"{level}\n" for level in levels))
+
+
+def test_input_compression_of_a_known_limiter():
+    levels = np.arange(-20.0, 10.0, 2.0)
+    # the lowest level already sits 0.0002 dB below the small-signal gain
+    assert measure.input_compression(levels, compressed_gain(levels, 3.0)) == pytest.approx(3.0, abs=0.15)
+    assert measure.input_compression(levels, compressed_gain(levels, -3.0)) == pytest.approx(-3.0, abs=0.15)
+
+
+def test_compression_takes_the_weaker_channel(tmp_path):
+    compression_case(tmp_path, p1db_i=4.0, p1db_q=1.0)
+    figures = measure.compression(tmp_path)
+    assert figures["p1db_in_dbm"] == pytest.approx(1.0, abs=0.2)
+    assert figures["cg_small_signal_db"] == pytest.approx(-6.3, abs=0.02)
+
+
+def test_compression_outside_the_sweep_fails(tmp_path):
+    compression_case(tmp_path, p1db_i=15.0, p1db_q=14.0)
+    with pytest.raises(measure.MeasureError, match="less than 1 dB"):
+        measure.compression(tmp_path)
+
+
+def test_compression_with_a_missing_level_fails(tmp_path):
+    compression_case(tmp_path, p1db_i=4.0, p1db_q=1.0)
+    (tmp_path / "compression_2.txt").unlink()
+    with pytest.raises(measure.MeasureError, match="compression_2.txt"):
+        measure.compression(tmp_path)
+
+
+def test_compression_with_a_wrong_source_level_fails(tmp_path):
+    compression_case(tmp_path, p1db_i=4.0, p1db_q=1.0)
+    (tmp_path / "compression_levels.txt").write_text("".join(f"{level}\n" for level in (-20, -10, -6, -4, -2, 0, 2, 4, 6, 9)))
+    (tmp_path / "compression_8.txt").rename(tmp_path / "compression_9.txt")
+    with pytest.raises(measure.MeasureError, match="rf source"):
+        measure.compression(tmp_path)
