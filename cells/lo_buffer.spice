@@ -5,10 +5,28 @@
 .subckt lo_buffer bp bn cp cn ce vtail vdd vss
 
 * pair
-* Nx=5 keeps the base load light, so the input swing changes little more
-* than the 6 db lo step between ranges. The emitters still run at 0.45 ma.
-xqp cp bp ce vss npn13G2 Nx=5
-xqn cn bn ce vss npn13G2 Nx=5
+* each side is ten separate Nx=1 devices. The kit draws the emitter area once per instance (10 %)
+* whatever Nx, and a single Nx=5 device a side left 2.4 deg of i/q phase sigma at the gates.
+xqp1 cp bp ce vss npn13G2 Nx=1
+xqp2 cp bp ce vss npn13G2 Nx=1
+xqp3 cp bp ce vss npn13G2 Nx=1
+xqp4 cp bp ce vss npn13G2 Nx=1
+xqp5 cp bp ce vss npn13G2 Nx=1
+xqp6 cp bp ce vss npn13G2 Nx=1
+xqp7 cp bp ce vss npn13G2 Nx=1
+xqp8 cp bp ce vss npn13G2 Nx=1
+xqp9 cp bp ce vss npn13G2 Nx=1
+xqp10 cp bp ce vss npn13G2 Nx=1
+xqn1 cn bn ce vss npn13G2 Nx=1
+xqn2 cn bn ce vss npn13G2 Nx=1
+xqn3 cn bn ce vss npn13G2 Nx=1
+xqn4 cn bn ce vss npn13G2 Nx=1
+xqn5 cn bn ce vss npn13G2 Nx=1
+xqn6 cn bn ce vss npn13G2 Nx=1
+xqn7 cn bn ce vss npn13G2 Nx=1
+xqn8 cn bn ce vss npn13G2 Nx=1
+xqn9 cn bn ce vss npn13G2 Nx=1
+xqn10 cn bn ce vss npn13G2 Nx=1
 
 * tail
 xtail ce vtail vss vss sg13_lv_nmos w=80u l=0.13u ng=20
