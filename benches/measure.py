@@ -163,12 +163,15 @@ def quadrature(folder):
     isolation = params["lo_dbm"] - 10 * math.log10(leak_watt / 1e-3)
     collectors = [abs(phasor(time, x, flo, start, stop)) for x in columns(table, "coll_")]
     gates = [abs(phasor(time, x, flo, start, stop)) for x in columns(table, "gsingle_")]
+    bases = [abs(phasor(time, x, flo, start, stop)) for x in columns(table, "vb_")]
     figures = {
         "phase_error_deg": phase_error,
         "lo_rf_isolation_db": isolation,
         "vce_max_v": max(float(np.max(x)) for x in columns(table, "vce_")),
         "a_v": float(np.mean(collectors)),
         "a_g_v": min(gates),
+        "vb_min_v": min(bases),
+        "vb_max_v": max(bases),
         "vbc_max_v": max(float(np.max(x)) for x in columns(table, "vbc_")),
         "tail_vds_min_v": min(mean(time, x, start, stop) for x in columns(table, "tailvds_")),
     }
@@ -199,6 +202,54 @@ def polyphase(folder):
         "split_db": 20 * math.log10(abs(base_i) / abs(base_q)),
         "vb_v": min(abs(base_i), abs(base_q)) / 2,
         "tail_ma": mean(time, column(table, "supply_a"), start, stop) / 2 * 1e3,
+    }
+
+
+def input_compression(levels, gains, drop=1.0):
+    """Input power where the gain first falls drop dB below its value at the lowest level."""
+    order = np.argsort(levels)
+    levels = np.asarray(levels, dtype=float)[order]
+    gains = np.asarray(gains, dtype=float)[order]
+    if levels.size < 3 or np.any(np.diff(levels) <= 0):
+        raise MeasureError("compression needs at least three distinct input levels")
+    target = gains[0] - drop
+    below = np.nonzero(gains < target)[0]
+    if below.size == 0:
+        raise MeasureError(f"the gain falls by less than {drop:g} dB up to {levels[-1]:g} dBm")
+    k = below[0]
+    if k == 1:
+        raise MeasureError(f"the gain already falls by {drop:g} dB at the second level, {levels[1]:g} dBm")
+    fraction = (gains[k - 1] - target) / (gains[k - 1] - gains[k])
+    return float(levels[k - 1] + fraction * (levels[k] - levels[k - 1]))
+
+
+def compression(folder):
+    params = read_params(folder / "compression_params.txt")
+    try:
+        text = (folder / "compression_levels.txt").read_text()
+        levels = [float(line) for line in text.split()]
+    except OSError as error:
+        raise MeasureError(f"compression_levels.txt: {error.strerror}") from None
+    except ValueError:
+        raise MeasureError("compression_levels.txt: a level is not a number") from None
+    flo, frf, start = params["flo"], params["frf"], params["tstart"]
+    fif = abs(frf - flo)
+    stop = start + 1 / fif
+    gains = {"i": [], "q": []}
+    for level in levels:
+        table = read_table(folder / f"compression_{level:g}.txt")
+        time = column(table, "time")
+        source = abs(phasor(time, column(table, "rf_source"), frf, start, stop))
+        expected = math.sqrt(8 * params["rsource"] * 1e-3 * 10 ** (level / 10))
+        if abs(source / expected - 1) > 0.01:
+            raise MeasureError(f"the rf source reads {source:g} V at {level:g} dBm, not {expected:g} V")
+        for channel in gains:
+            value = abs(phasor(time, column(table, f"if_{channel}"), fif, start, stop))
+            gains[channel].append(20 * math.log10(max(value, 1e-30) / (source / 2)))
+    points = [input_compression(levels, gains[channel]) for channel in gains]
+    return {
+        "p1db_in_dbm": min(points),
+        "cg_small_signal_db": min(gains[channel][int(np.argmin(levels))] for channel in gains),
     }
 
 
@@ -301,6 +352,7 @@ def step(folder):
 
 BENCHES = {
     "conversion": conversion,
+    "compression": compression,
     "quadrature": quadrature,
     "powerup": powerup,
     "polyphase": polyphase,

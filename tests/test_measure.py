@@ -132,6 +132,10 @@ def quadrature_case(folder, lead_deg, vce, tails, lo_dbm=6.0):
         "coll_in": cosine(time, 0.36, FLO, 180) + 1.2,
         "gsingle_ip": cosine(time, 0.31, FLO, 0) + 0.8,
         "gsingle_in": cosine(time, 0.33, FLO, 180) + 0.8,
+        "vb_ip": cosine(time, 0.12, FLO, 90) + 0.95,
+        "vb_in": cosine(time, 0.10, FLO, 270) + 0.95,
+        "vb_qp": cosine(time, 0.09, FLO, 0) + 0.95,
+        "vb_qn": cosine(time, 0.14, FLO, 180) + 0.95,
         "vce_a": vce[0] * ramp,
         "vce_b": vce[1] * ramp,
         "vbc_a": 0.2 * ramp + 0.1 * np.cos(2 * math.pi * FLO * time),
@@ -156,6 +160,8 @@ def test_quadrature_figures(tmp_path):
     assert figures["vce_max_v"] == pytest.approx(1.4, abs=1e-6)
     assert figures["a_v"] == pytest.approx(0.37, abs=1e-3)
     assert figures["a_g_v"] == pytest.approx(0.31, abs=1e-3)
+    assert figures["vb_min_v"] == pytest.approx(0.09, abs=1e-3)
+    assert figures["vb_max_v"] == pytest.approx(0.14, abs=1e-3)
     assert figures["vbc_max_v"] == pytest.approx(0.3, abs=2e-3)
     assert figures["tail_vds_min_v"] == pytest.approx(0.12, abs=1e-3)
     assert repeated["tail_ma"] == pytest.approx([4.4 * 1.01, 4.6 * 0.995], abs=1e-4)
@@ -378,3 +384,74 @@ def test_step_without_tail_columns_fails(tmp_path):
     write_table(tmp_path / "step.txt", {"time": table["time"], "gate_i": table["tailid_i"]})
     with pytest.raises(measure.MeasureError, match="no column"):
         measure.step(tmp_path)
+
+
+def test_quadrature_without_base_probes_fails(tmp_path):
+    quadrature_case(tmp_path, lead_deg=90.0, vce=(1.3, 1.4), tails=(4.5e-3, 4.5e-3))
+    table = measure.read_table(tmp_path / "quadrature.txt")
+    write_table(tmp_path / "quadrature.txt", {name: x for name, x in table.items() if not name.startswith("vb_")})
+    with pytest.raises(measure.MeasureError, match="vb_"):
+        measure.quadrature(tmp_path)
+
+
+def compressed_gain(levels, p1db, small_signal=-6.0):
+    # rapp-like limiter with smoothness 2, whose gain is 1 dB down exactly at p1db
+    power = 10 ** (np.asarray(levels) / 10)
+    knee = 10 ** (p1db / 10) / (10 ** (0.2) - 1) ** 0.5
+    return small_signal - 5 * np.log10(1 + (power / knee) ** 2)
+
+
+def compression_case(folder, p1db_i, p1db_q, levels=(-20, -10, -6, -4, -2, 0, 2, 4, 6, 8)):
+    start = 1e-9
+    stop = start + 1 / FIF
+    time = uneven_time(stop + 5e-12)
+    for level in levels:
+        source = math.sqrt(8 * 50 * 1e-3 * 10 ** (level / 10))
+        gain_i = compressed_gain([level], p1db_i)[0]
+        gain_q = compressed_gain([level], p1db_q)[0] - 0.3
+        write_table(
+            folder / f"compression_{level:g}.txt",
+            {
+                "time": time,
+                "rf_source": cosine(time, source, FRF, 0),
+                "if_i": cosine(time, source / 2 * 10 ** (gain_i / 20), FIF, 30),
+                "if_q": cosine(time, source / 2 * 10 ** (gain_q / 20), FIF, 120),
+            },
+        )
+    write_params(folder / "compression_params.txt", {"flo": FLO, "frf": FRF, "tstart": start, "rsource": 50.0})
+    (folder / "compression_levels.txt").write_text("".join(f"{level}\n" for level in levels))
+
+
+def test_input_compression_of_a_known_limiter():
+    levels = np.arange(-20.0, 10.0, 2.0)
+    # the lowest level already sits 0.0002 dB below the small-signal gain
+    assert measure.input_compression(levels, compressed_gain(levels, 3.0)) == pytest.approx(3.0, abs=0.15)
+    assert measure.input_compression(levels, compressed_gain(levels, -3.0)) == pytest.approx(-3.0, abs=0.15)
+
+
+def test_compression_takes_the_weaker_channel(tmp_path):
+    compression_case(tmp_path, p1db_i=4.0, p1db_q=1.0)
+    figures = measure.compression(tmp_path)
+    assert figures["p1db_in_dbm"] == pytest.approx(1.0, abs=0.2)
+    assert figures["cg_small_signal_db"] == pytest.approx(-6.3, abs=0.02)
+
+
+def test_compression_outside_the_sweep_fails(tmp_path):
+    compression_case(tmp_path, p1db_i=15.0, p1db_q=14.0)
+    with pytest.raises(measure.MeasureError, match="less than 1 dB"):
+        measure.compression(tmp_path)
+
+
+def test_compression_with_a_missing_level_fails(tmp_path):
+    compression_case(tmp_path, p1db_i=4.0, p1db_q=1.0)
+    (tmp_path / "compression_2.txt").unlink()
+    with pytest.raises(measure.MeasureError, match="compression_2.txt"):
+        measure.compression(tmp_path)
+
+
+def test_compression_with_a_wrong_source_level_fails(tmp_path):
+    compression_case(tmp_path, p1db_i=4.0, p1db_q=1.0)
+    (tmp_path / "compression_levels.txt").write_text("".join(f"{level}\n" for level in (-20, -10, -6, -4, -2, 0, 2, 4, 6, 9)))
+    (tmp_path / "compression_8.txt").rename(tmp_path / "compression_9.txt")
+    with pytest.raises(measure.MeasureError, match="rf source"):
+        measure.compression(tmp_path)
