@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all gds layout-plot conversion quadrature signoff test plots crossings clean
+.PHONY: all gds layout-plot conversion quadrature signoff test plots crossings attribution clean
 
 all: gds
 
@@ -17,13 +17,13 @@ gds:
 layout-plot: gds
 	$(KLAYOUT) -zz -r scripts/layout_plot.py
 
-conversion:
+conversion: gds
 	$(SIGNOFF) sim $(CONFIG) conversion --corner tt --samples 0
 
-quadrature:
+quadrature: gds
 	$(SIGNOFF) sim $(CONFIG) quadrature --corner tt --samples 0
 
-signoff:
+signoff: gds
 	$(SIGNOFF) run $(CONFIG)
 
 test:
@@ -51,6 +51,10 @@ crossings: gds
 	            --out build/crossings/$$corner/stability-hl$$hl || status=1; \
 	    done; \
 	done; exit $$status
+
+# i/q phase spread by device group, same seeds; not part of the sign-off
+attribution: gds
+	$(PYTHON) design/attribute.py 4
 
 clean:
 	rm -rf build

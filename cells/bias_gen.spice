@@ -72,8 +72,8 @@ xntref tcas ibias ntref vss sg13_lv_nmos w=40u l=0.25u ng=10 ; 100 uA
 xntrefb ntref ibias vss vss sg13_lv_nmos w=5u l=1u ng=10
 xrtcas tref tcas vss rppd w=1u l=5.5u b=0 ; 1.5 kohm
 xccas vdd tcas cap_cmim w=25u l=25u
-xptref tsrc tref vdd vdd sg13_lv_pmos w=32.5u l=0.25u ng=8 ; 4.43 to 1 centres the tails over the corners
-xptrefc tref tcas tsrc vdd sg13_lv_pmos w=32.5u l=0.25u ng=8
+xptref tsrc tref vdd vdd sg13_lv_pmos w=32.6u l=0.25u ng=8 ; 4.42 to 1 centres the tails over the corners
+xptrefc tref tcas tsrc vdd sg13_lv_pmos w=32.6u l=0.25u ng=8
 
 * the tail source gates lag tref, so the replica path is up before vtail can
 * rise and the tails never run away at power-up

@@ -14,7 +14,9 @@ hohlweg-mixer is a 24 GHz I/Q passive resistive-ring downconverter for IHP SG13G
  ibias, hl ──[bias_gen]── vch, vgm, vgx, vbb, vtail
 ```
 
-The core (cells/core.spice) holds the polyphase filter and both rings with their coupling capacitors and gate resistors; it is the block that will be drawn. The baluns and the buffer load inductors are lumped models outside the core, and they are the only blocks with ideal inductors and resistors. Every other device is a kit transistor, rppd or cap_cmim.
+The core (cells/core.spice) holds the polyphase filter and both rings with their coupling capacitors and gate resistors. It is drawn by layout/core.py from the kit's PCells, and every sign-off row that includes the core simulates the netlist extracted from that drawing. The LO buffers and bias_gen are not drawn and stay schematics with estimated wire loads. The baluns and the buffer load inductors are lumped models outside the core, and they are the only blocks with ideal inductors and resistors. Every other device is a kit transistor, rppd or cap_cmim.
+
+![drawn core](doc/plots/core_layout.png)
 
 ## Results
 
@@ -71,16 +73,20 @@ Every missed row stands in signoff/pending with its figure and reason. The plots
 
 | bench | deck | what it runs | figures |
 |---|---|---|---|
-| conversion | benches/conversion.sp | whole circuit, RF −20 dBm at 24.24 GHz, LO at 24 GHz, 3 ns settling, then one DFT over 4.1667 ns (100 LO and 101 RF periods) | cg_db, gain_imbalance_db, if_quadrature_deg, power_mw |
-| quadrature | benches/quadrature.sp | whole circuit, RF source terminated, LO at flo, 3 ns settling, then 24 LO periods | phase_error_deg, lo_rf_isolation_db, vce_max_v, and a_v, a_g_v, vbc_max_v, tail_vds_min_v, tail_ma, tail_drift_pct |
-| stability | benches/stability.sp | bias_gen with both LO buffers, tail gate line opened by a 1 kH inductor, AC through 1 F, 1 kHz to 100 GHz | phase_margin_deg, unity_gain_hz |
+| conversion | benches/conversion.sp | whole circuit, RF −20 dBm at 24.24 GHz, LO at 24 GHz, 1 ns settling, then one DFT over 4.1667 ns (100 LO and 101 RF periods) | cg_db, gain_imbalance_db, if_quadrature_deg, if_phase_error_deg, power_mw, balun_ratio |
+| quadrature | benches/quadrature.sp | whole circuit, RF source terminated, LO at flo, 1 ns settling, then 24 LO periods | phase_error_deg, lo_rf_isolation_db, vce_max_v, and a_v, a_g_v, vb_min_v, vb_max_v, vbc_max_v, tail_vds_min_v, tail_ma, tail_drift_pct |
+| stability | benches/stability.sp | bias_gen with the LO buffers at their LO-on operating point (DC offset on the bases), I tail gate line opened by a 1 kH inductor, AC through 1 F, 1 kHz to 100 GHz | phase_margin_deg, unity_gain_hz |
+| step | benches/step.sp | whole circuit, +6 dBm LO, ibias steps from 100 to 105 µA 1.5 ns after the LO starts | settling_ns |
+| rangeswitch | benches/rangeswitch.sp | whole circuit, LO on, hl toggled at 1.5 ns and 23.5 ns | gate_settle_ns, vce_max_v |
 | powerup | benches/powerup.sp | whole circuit, vdd, ibias and hl ramped in 2 ns with +6 dBm LO on | vce_max_v |
+| polyphase | benches/polyphase.sp | extracted core alone, from the LO balun into both LO buffers with servoed tails (signoff/core.toml) | phase_error_deg, split_db |
+| compression | benches/compression.sp | conversion with RF swept from −20 to +8 dBm (design/blocks.toml, not in CI) | p1db_in_dbm |
 
-Each deck writes its waveforms to a table, and benches/measure.py computes the figures (a DFT that is exact for piecewise-linear waveforms, window means and maxima, and the loop's phase margin). Its tests are in tests/.
+Each deck writes its waveforms to a table, and benches/measure.py computes the figures (a DFT that is exact for piecewise-linear waveforms, window means and maxima, settling times, the compression point and the loop's phase margin). Its tests are in tests/.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool of the machine image, together with ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run signoff/mixer.toml` runs every bench at the corners of signoff/mixer.limits.toml (a copy of the locked limits) with fixed-seed mismatch where the rows ask for it, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason. The design is not signed off: the whole run ends SIGNOFF OPEN, with the rows listed in signoff/pending.
+The project needs `signoff`, the sign-off tool of the machine image, together with ngspice 45, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run signoff/mixer.toml` runs every bench at the corners of signoff/mixer.limits.toml (a copy of the locked limits) with fixed-seed mismatch where the rows ask for it, with the core extracted from build/gds/core.gds. `signoff run signoff/core.toml` checks the drawn core alone: DRC, LVS, extraction, the polyphase row at the four corners and the planted layout fault. The last line of each run is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason. The mixer is not signed off: its run ends SIGNOFF OPEN, with the rows listed in signoff/pending.
 
 ## Use
 
@@ -91,10 +97,10 @@ apt-get update && apt-get install -y make python3-numpy && make conversion
 apt-get update && apt-get install -y make python3-numpy python3-pytest && make test
 ```
 
-The first runs the conversion bench at tt in both ranges and prints its figures. The second runs the tests of the measurement code. `make signoff` runs the whole sign-off (about ten minutes on 8 cores), `make quadrature` the quadrature bench at tt, and `make plots` redraws the plots in doc/plots from the last runs of the two benches. `.ci/run` installs what it uses, runs `signoff run` on every configuration in signoff/, prints signoff/pending and runs the tests.
+The first draws the core and runs the conversion bench at tt in both ranges with the extracted core, and prints its figures. The second runs the tests of the measurement code. `make gds` draws build/gds/core.gds, `make layout-plot` redraws doc/plots/core_layout.png from it, `make signoff` runs the whole sign-off of the mixer, `make quadrature` the quadrature bench at tt, and `make plots` redraws the waveform plots in doc/plots from the last runs of the two benches. `make crossings` runs the crossing corners and `make attribution` the I/Q phase spread by device group; neither is part of the sign-off. `.ci/run` installs what it uses, draws the core, runs `signoff run` on every configuration in signoff/, prints signoff/pending and runs the tests.
 
 ## Documents
 
-- doc/design_notes.rst: operating point, testbench choices, run times, design failures with their causes and fixes, and the attempts at missed limits.
-- doc/design_review.rst: the findings of the plan's reviews, each with its failing case, fix and covering test.
-- doc/plots: IF waveforms and LO waveforms at tt.
+- doc/design_notes.rst: operating point, bias, testbench choices, the drawn core, crossings, run times, design failures with their causes and fixes, and the attempts at missed limits.
+- doc/design_review.rst: the findings of the plan's reviews, each with its failing case, fix and covering test or run.
+- doc/plots: IF and LO waveforms at tt, and the drawn core.
