@@ -1,4 +1,4 @@
-# i/q phase spread at tt, 23.5 ghz, with the mismatch of one device group turned off in a copy of the project.
+# i/q phase spread at tt, 23.5 ghz, high linearity, with the mismatch of one device group turned off in a copy of the project.
 # mm_ok=0 on a group also moves the draws of every device after it in the netlist, so only large changes mean
 # anything. the drawn core is simulated from its extraction and has no group here.
 
@@ -19,7 +19,7 @@ GROUPS = {
     "buffer loads": [("cells/lo_buffer.spice", "rppd")],
     "bias_gen": [("cells/bias_gen.spice", "")],
 }
-ROWS = ("iq_phase_imbalance_high_linearity", "iq_phase_imbalance_low_power")
+ROW = "iq_phase_imbalance_high_linearity"
 
 
 def turn_off(path, kind):
@@ -39,26 +39,21 @@ def run(name, edits, jobs):
         shutil.copytree(ROOT / item, copy / item)
     for file, kind in edits:
         turn_off(copy / file, kind)
-    found = []
-    for hl, lo_dbm in ((1, 6), (0, 0)):
-        result = subprocess.run(
-            ["signoff", "sim", "signoff/mixer.toml", "quadrature", "--corner", "tt", "--samples", "10",
-             "--at", "flo=23.5e9", "--at", f"hl={hl}", "--at", f"lo_dbm={lo_dbm}",
-             "--at", "temp=27", "--at", "vdd=1.2", "-j", str(jobs), "--out", str(copy / f"run_hl{hl}")],
-            cwd=copy, capture_output=True, text=True)
-        rows = [line for line in result.stdout.splitlines()
-                if line.startswith(f"row {ROWS[1 - hl]},")]
-        if not rows:
-            sys.exit(f"{name}: no phase row in the output of signoff sim\n{result.stdout}{result.stderr}")
-        found.append(rows[0])
-    return found
+    result = subprocess.run(
+        ["signoff", "sim", "signoff/mixer.toml", "quadrature", "--corner", "tt", "--samples", "10",
+         "--at", "flo=23.5e9", "--at", "hl=1", "--at", "lo_dbm=6", "--at", "temp=27", "--at", "vdd=1.2",
+         "-j", str(jobs), "--out", str(copy / "run")],
+        cwd=copy, capture_output=True, text=True)
+    rows = [line for line in result.stdout.splitlines() if line.startswith(f"row {ROW},")]
+    if not rows:
+        sys.exit(f"{name}: no phase row in the output of signoff sim\n{result.stdout}{result.stderr}")
+    return rows[0]
 
 
 def main():
     jobs = int(sys.argv[1]) if len(sys.argv) > 1 else 2
     for name, edits in GROUPS.items():
-        for line in run(name, edits, jobs):
-            print(f"{name}: {line}")
+        print(f"{name}: {run(name, edits, jobs)}", flush=True)
 
 
 if __name__ == "__main__":

@@ -4,23 +4,109 @@ Design notes
 Operating point
 ---------------
 
-The figures below are printed by the quadrature and conversion testbenches with
-the core extracted from its layout, nominal devices, high-linearity range at
-+6 dBm LO unless the row says otherwise. They come from the runs named under
-each table.
+The figures below are printed by the quadrature testbench with the core
+extracted from its layout and nominal devices.
 
-@@OPERATING_POINT@@
+.. list-table:: Nominal quadrature runs at each corner, high linearity (+6 dBm) and low power (0 dBm)
+   :header-rows: 1
 
-The peak forward Vbc of the conducting device reaches 0.55 to 0.62 V in high
+   * - quantity
+     - tt, HL
+     - tt, LP
+     - slow_cold, HL
+     - slow_cold, LP
+     - slow_hot, HL
+     - slow_hot, LP
+     - fast_hot, HL
+     - fast_hot, LP
+   * - tail current, I and Q (mA)
+     - 4.443, 4.444
+     - 4.421
+     - 4.299, 4.312
+     - 4.282, 4.284
+     - 4.331, 4.346
+     - 4.310, 4.314
+     - 4.659, 4.719
+     - 4.605, 4.620
+   * - lowest tail Vds with the LO on (V)
+     - 0.358
+     - 0.334
+     - 0.176
+     - 0.165
+     - 0.256
+     - 0.236
+     - 0.531
+     - 0.509
+   * - collector amplitude a_v (V)
+     - 0.401
+     - 0.347
+     - 0.402
+     - 0.348
+     - 0.370
+     - 0.307
+     - 0.404
+     - 0.343
+   * - main gate amplitude a_g_v (V)
+     - 0.338
+     - 0.295
+     - 0.337
+     - 0.289
+     - 0.309
+     - 0.253
+     - 0.334
+     - 0.284
+   * - buffer input vb, weaker / stronger (V)
+     - 0.172 / 0.174
+     - 0.077 / 0.079
+     - 0.146 / 0.179
+     - 0.065 / 0.081
+     - 0.159 / 0.193
+     - 0.071 / 0.088
+     - 0.168 / 0.204
+     - 0.076 / 0.094
+   * - peak forward Vbc (V)
+     - 0.550
+     - 0.383
+     - 0.594
+     - 0.391
+     - 0.553
+     - 0.361
+     - 0.600
+     - 0.418
+   * - highest Vce (V)
+     - 1.203
+     - 1.179
+     - 1.302
+     - 1.230
+     - 1.160
+     - 1.121
+     - 1.136
+     - 1.117
+   * - phase error at the gates (deg)
+     - -0.27
+     - -0.31
+     - 0.87
+     - 1.00
+     - -1.25
+     - -1.74
+     - -1.52
+     - -2.07
+
+The figures come from the nominal quadrature runs of `signoff sim
+signoff/mixer.toml quadrature --corner C` on this commit, at each corner's own
+supply and temperature.
+
+The peak forward Vbc of the conducting device reaches 0.55 to 0.60 V in high
 linearity, above the 0.5 V of the plan. Part of it is a common-mode swing at
 twice the LO frequency on the collectors. It was left there because it costs
 nothing measurable: at slow_cold in high linearity the base current of one
 buffer rises only from 4.08 to 4.75 uA with the LO on (beta 518 to 450), a
 vbb raised by 28 mV (more Vbc) changed the conversion gain by at most
 0.006 dB at tt and slow_cold, and a vbb lowered instead raised vce_max to
-1.53 V at slow_cold. These runs were made on the bias_gen of this commit with
-the core as a schematic (quadrature and conversion benches with rbb changed by
-hand, not committed).
+1.53 V at slow_cold. These runs were made on an earlier state of the circuit
+(the first tank, one Nx=5 device a side, the ladder at 100 uA and the core as a
+schematic), with the quadrature and conversion benches and rbb changed by hand
+in copies that were not committed.
 
 One conversion run at tt was repeated with reltol 1e-5 instead of 1e-4 on the
 first circuit. cg_db moved from -5.1963 dB to -5.1966 dB and
@@ -52,11 +138,11 @@ Tail reference against the collector window
    bandgap-class block. The kit's other resistors (rsil, rhigh) move with the
    rppd corner as well. The tail is therefore fixed, the tail rows hold
    4.5 mA within 5 %, and collector_swing_low_power stays listed. The range
-   step (a_v in high linearity over low power) measures 1.13 to 1.19 against
+   step (a_v in high linearity over low power) measured 1.13 to 1.19 against
    1.06 in the plan, because 0 dBm of LO does not switch the pair fully, and
-   it takes most of the window. These ratios were taken from nominal
-   quadrature runs at the four corners on the bias_gen of this commit with
-   the core as a schematic.
+   it takes most of the window. These ratios come from nominal quadrature
+   runs at the four corners on the same earlier state of the circuit. On this
+   commit the range step reads 1.16 at tt to 1.20 at slow_hot.
 
 The switch-replica ladder runs at 1 mA. It is the only source that charges
 the extra gates, about 1.5 pC through their coupling capacitors, when hl rises
@@ -67,11 +153,12 @@ Testbenches
 
 Every deck starts from an operating point without LO and feeds the LO and RF
 through 50 ohm sources from t = 0. The conversion and quadrature windows start
-1 ns after the LO, because the tails settle within 1 % in 0.21 to 0.67 ns
-(worst at slow_cold in high linearity). Starting at 1 ns instead of 1.5 ns
-moved cg_db by 0.0002 dB, gain_imbalance_db by 0.001 dB and the IF
-quadrature by 0.02 degrees at slow_cold (conversion and quadrature benches,
-`--at tstart`). The quadrature bench prints tail_drift_pct, the change of
+1 ns after the LO, because the tails settled within 1 % in 0.21 to 0.67 ns
+(worst at slow_cold in high linearity) on the earlier state of the circuit
+named under Operating point. Starting at 1 ns instead of 1.5 ns moved cg_db by
+0.0002 dB, gain_imbalance_db by 0.001 dB and the IF quadrature by 0.02
+degrees at slow_cold, high linearity (conversion and quadrature benches with
+`--at tstart`, core extracted, before the buffer pair was split). The quadrature bench prints tail_drift_pct, the change of
 each tail current from the first to the last quarter of its window, and the
 rows tail_settled_high_linearity and tail_settled_low_power hold it within
 1 %, so a run read before the loop has settled fails.
@@ -140,7 +227,7 @@ DRC with zero errors and LVS with 76 devices on each side after merging.
 The numbers are sums over build/extracted/core.spice as `signoff extract
 signoff/core.toml core` wrote it for this commit.
 
-![drawn core](plots/core_layout.png)
+.. image:: plots/core_layout.png
 
 Crossings
 ---------
@@ -149,7 +236,92 @@ Crossings
 nominal, in both ranges at three corners that the specification's ranges
 allow beside the sign-off corners.
 
-@@CROSSINGS@@
+.. list-table:: Crossing corners, nominal, `make crossings` on this commit
+   :header-rows: 1
+
+   * - corner
+     - range
+     - cg_db
+     - gain imbalance (dB)
+     - phase error (deg)
+     - a_v (V)
+     - vb min / max (V)
+     - vce_max (V)
+     - tail (mA)
+     - phase margin (deg)
+   * - ff, 1.08 V, 70 C, bcs passives and HBT
+     - high linearity
+     - -5.39
+     - -0.05
+     - -1.41
+     - 0.390
+     - 0.168 / 0.205
+     - 1.144
+     - 4.48 to 4.50
+     - 90.3
+   * -
+     - low power
+     - -6.06
+     - -0.29
+     - -2.07
+     - 0.334
+     - 0.077 / 0.094
+     - 1.109
+     - 4.45 to 4.46
+     - 90.4
+   * - ss, 1.08 V, 0 C, bcs passives, wcs HBT
+     - high linearity
+     - -5.43
+     - -0.05
+     - -1.40
+     - 0.377
+     - 0.161 / 0.194
+     - 1.241
+     - 4.32 to 4.34
+     - 91.0
+   * -
+     - low power
+     - -5.75
+     - -0.24
+     - -2.09
+     - 0.323
+     - 0.072 / 0.088
+     - 1.187
+     - 4.30
+     - 91.3
+   * - ff, 1.32 V, 70 C, wcs passives, bcs HBT
+     - high linearity
+     - -6.54
+     - 0.05
+     - 0.91
+     - 0.428
+     - 0.153 / 0.186
+     - 1.185
+     - 4.58 to 4.62
+     - 91.8
+   * -
+     - low power
+     - -6.56
+     - 0.21
+     - 0.84
+     - 0.368
+     - 0.069 / 0.086
+     - 1.156
+     - 4.56 to 4.57
+     - 91.1
+
+Every block works at the three crossings: the conversion keeps its sign and
+gain, the tails settle (drift under 0.1 %), the loop keeps 90 degrees of
+margin and the highest Vce stays at or below 1.241 V. What misses is what
+misses at the sign-off corners. The collector amplitude leaves its window
+with the passives (0.323 to 0.334 V in low power at bcs passives, 0.428 V in
+high linearity at wcs passives), as the analysis of the fixed tail predicts,
+and the nominal phase error reaches 2.1 degrees in low power at bcs
+passives, where the polyphase split is largest. The low-power amplitude and
+the phase error are held by listed rows (collector_swing_low_power,
+iq_phase_imbalance_*). The high-linearity amplitude of 0.428 V at ff with wcs
+passives is over the window at this crossing only, and it stands under Open
+items rather than as a row, because a fixed tail cannot hold it (see Bias).
 
 Linearity guard
 ---------------
@@ -158,12 +330,77 @@ The input 1 dB compression point of the conversion (high linearity, +6 dBm
 LO, RF swept from -20 to +8 dBm, `signoff sim design/blocks.toml compression
 --corner C`) guards IIP3 until the model exists.
 
-@@COMPRESSION@@
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - before the changes for balance (core as a schematic)
+     - this commit (core extracted)
+   * - tt
+     - +3.31 dBm
+     - +4.38 dBm
+   * - slow_hot
+     - +1.37 dBm
+     - +2.57 dBm
+
+The compression point rose by about 1.1 dB at both corners, mostly because the
+extracted RF buses lower the balun ratio from 0.83 to 0.74, which trades
+conversion gain (-5.92 against -5.16 dB at tt) for linearity. The small-signal
+gain of the sweep is -5.92 dB at tt and -5.32 dB at slow_hot on this commit.
 
 Run time
 --------
 
-@@RUNTIME@@
+The CPU time is ngspice's own analysis time of each run, summed over the runs
+of this commit made with `signoff sim signoff/mixer.toml BENCH --corner C`
+(the same runs as the sign-off, with the core extracted). Those runs shared
+the 8 cores with other work, so the times are somewhat high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - mean CPU time (s)
+     - longest (s)
+     - total (min)
+   * - quadrature
+     - 392
+     - 13.8
+     - 34.2
+     - 90
+   * - conversion
+     - 88
+     - 37.7
+     - 55.2
+     - 55
+   * - rangeswitch
+     - 8
+     - 410
+     - 596
+     - 55
+   * - powerup
+     - 8
+     - 250
+     - 291
+     - 33
+   * - step
+     - 4
+     - 225
+     - 236
+     - 15
+   * - stability
+     - 8
+     - 0.8
+     - 2.3
+     - 0
+
+The total is about 250 CPU minutes, against about 170 for the first circuit
+on schematics. The extracted core costs 2 to 3 times the schematic per run
+(quadrature at tt in high linearity: 33 s extracted against 10 s on the
+schematic with the first 3 ns window start), and the rangeswitch, powerup and
+step benches add about 100 minutes. Starting the windows at 1 ns instead of
+3 ns halved each quadrature run. @@CIWALL@@
 
 Design failures
 ---------------
@@ -296,9 +533,116 @@ Quadrature window past the end of the run
 Missed limits and attempts
 --------------------------
 
-@@ATTEMPTS@@
+Each row below misses in the runs of this commit (`signoff sim
+signoff/mixer.toml BENCH --corner C` for every bench and corner, the same
+decks and seeds as the sign-off run). The first cut of the blocks counts as
+attempt 1. A figure from a circuit that is no longer the committed one names
+what differed.
+
+iq_phase_imbalance rows (locked, and the project's rows at slow_hot)
+   The spread was attributed by group with `make attribution` (mismatch
+   turned off in one group at a time on the same seeds, tt, 23.5 GHz, 3 sigma
+   of 10 samples, commit of this note):
+
+   .. list-table::
+         :header-rows: 1
+
+         * - group with mismatch off
+           - 3 sigma (deg)
+         * - none
+           - -4.29
+         * - buffer HBTs
+           - -1.12
+         * - buffer tails
+           - 5.18
+         * - buffer loads (rppd)
+           - -4.89
+         * - bias_gen
+           - -4.27
+
+   Turning a group off also moves the draws of every device after it in the
+   netlist, so the rows within about 25 % of the baseline are noise of a
+   10-sample sigma. The buffer HBTs carry the spread. The kit draws the emitter area once per
+   instance (sigma 10 %), which moves Vbe, the base load on the polyphase
+   outputs and the collector capacitance of each side.
+
+   Attempt 1, first cut (one Nx=5 device a side): 3 sigma 6.5 to 9.6 degrees.
+   Attempt 2, five Nx=1 devices a side (core as a schematic, first tank):
+   sigma 1.22 degrees, 3 sigma 3.85 degrees at tt, 24 GHz, high linearity.
+   Attempt 3, ten Nx=1 devices a side with the tank retuned to 440 pH (core
+   as a schematic): 3 sigma 2.91 and 3.02 degrees at tt, 3.89 and 3.87 at
+   slow_cold, 4.43 and 4.80 at fast_hot, 4.32 and 4.56 at slow_hot (high
+   linearity and low power), sigma 0.84 to 0.96 degrees, with a nominal
+   offset of 1.2 to 2.2 degrees at the passive corners. A two-stage polyphase
+   removed the offset but left sigma at 1.35 to 1.44 degrees and vb at 0.048
+   to 0.059 V at 0 dBm, and a 20 ohm, 331 fF filter made the offset worse.
+   Attempt 4, this commit (ten Nx=1 devices a side, core extracted, tank at
+   330 pH): worst 3 sigma -4.29 and -4.66 degrees at tt, 5.70 and 5.60 at
+   slow_cold, -5.24 and -6.48 at fast_hot, -5.22 and -6.27 at slow_hot (high
+   linearity and low power, each at 23.5 GHz), sigma 1.4 to 1.5 degrees.
+
+   The extracted LO lines and the split pair raise the collector capacitance,
+   so the tank resonates at 330 pH with a loaded Q of about 2.8 instead of
+   2.1 at 440 pH, and the HBT capacitance draws turn into more phase. On top
+   of the spread, the one-stage polyphase splits the amplitudes at the
+   passive corners (vb 0.146 against 0.179 V at slow_cold), and the buffers'
+   amplitude-dependent base load turns the split into a nominal offset of up
+   to 1.7 degrees at slow_hot. Closing the rows needs less collector
+   capacitance (shorter LO lines or fewer HBT instances per side), a
+   quadrature network whose amplitude balance does not follow RC, with drive
+   to spare at 0 dBm, or a lower-Q tank with more tail current than the tail
+   rows allow. The rows stay listed with these figures.
+
+iq_gain_imbalance_low_power (locked) and its slow_hot row
+   Attempt 1, first cut: 0.51 dB at slow_cold and 0.78 dB at slow_hot.
+   Attempt 2, two-stage polyphase (second stage 60 ohm, 110 fF): the nominal
+   imbalance nearly vanished (-0.08 dB at slow_hot) but vb at 0 dBm fell to
+   0.048 to 0.059 V, and low-power a_v to 0.256 to 0.30 V. Other impedance
+   levels (40 to 60 ohm) gave the same vb, because the loss comes from the
+   buffer input. Attempt 3, two-stage polyphase with 550 pH shunt inductors
+   across each buffer input: 0.236 dB at slow_hot, but vb reached 0.248 to
+   0.258 V at fast_hot, +6 dBm, over the 0.23 V of the window, the phase
+   sigma rose to 2.3 to 2.9 degrees, and it would put inductors into the
+   drawn core, so it was not kept. Attempts 2 and 3 were made with the core
+   as a schematic. Attempt 4, this commit: 3 sigma 0.53 dB at tt, 0.66 dB at
+   slow_cold, -0.70 dB at fast_hot and -0.92 dB at slow_hot. The ten HBTs a side
+   load the filter more, so vb at 0 dBm is 0.065 to 0.081 V, below the
+   0.08 V of the window at most corners, and the buffers limit less.
+
+collector_swing_low_power (0.35 to 0.42 V)
+   Attempt 1, first cut: 0.312 V at slow_hot. Attempt 2, cascoded tails
+   within 1 % of their target: 0.321 V at slow_hot. Attempt 3, tails raised
+   by 10 % (4.745 mA, over the tail rows): 0.346 V at slow_hot, still short.
+   Attempts 2 and 3 were made with the first tank and the core as a
+   schematic. Attempt 4, this commit: 0.307 V at slow_hot, 0.344 to 0.348 V
+   at the other corners. With a fixed tail the window cannot hold both
+   ranges over the rppd corners (see Bias), and the row stays listed.
+
+range_switch_settling rows (met)
+   Attempt 1, ladder at 100 uA: 27.95 ns at tt. Attempt 2, ladder at 300 uA:
+   21.4 ns at tt. Attempt 3, ladder at 1 mA with the replica, the ladder
+   resistor and the vch resistor scaled by ten: met, 17.2 ns at tt,
+   18.3 ns at slow_cold, 17.6 ns at slow_hot and 14.3 ns at fast_hot in both
+   ranges on this commit. These runs
+   used the rangeswitch bench of each commit. The ladder adds about 1.1 mW.
 
 Open items
 ----------
 
-@@OPEN@@
+- The model is not built, so IIP3 and the model agreement are not judged, and
+  the two-tone run and the second circuit fault wait for it.
+- The bias settles slowly after power-up: at slow_cold and 1.32 V the tail
+  current is 4.24 mA 30 ns after the ramp and still rising, so the powerup
+  bench ends before its steady state (see Design failures).
+- The buffer input at 0 dBm LO is 0.065 to 0.081 V, below the 0.08 V of the
+  plan's window at most corners, because the ten HBTs a side load the
+  polyphase outputs.
+- At the crossing ff, 1.32 V, 70 C with wcs passives the high-linearity
+  collector amplitude is 0.428 V, over the 0.42 V of the window.
+- The RF balun ratio is 0.74 at tt in high linearity with the extracted RF
+  buses, against the 0.85 of the plan. The conversion-gain rows keep more than
+  4 dB of margin, and the choice waits for the model's IIP3.
+- vce_max is judged on nominal devices. Its worst case falls at the LO start,
+  and mismatch samples of it were not run on this commit.
+- The polyphase filter is drawn mirror-symmetric about the LO channel axis
+  rather than point-symmetric.

@@ -3,10 +3,13 @@ Design review
 
 The plan was reviewed before any design work by reviewers who read only the
 requirements and the plan and worked each case by hand. A second review of the
-plan added cases R1 to R5. The table keeps each finding with its failing case,
-its severity, the fix that was applied to the plan or the circuit, and the test
-or run that covers it. A result is given only where that run was made, and it
-names the run.
+plan added cases R1 to R5, the review of the first circuit V1 to V8, and the
+review of the plan for the corners and the drawn core W1 to W4. The table keeps
+each finding with its failing case, its severity, the fix that was applied to
+the plan or the circuit, and the test or run that covers it. A result is given
+only where that run was made. "The runs of this commit" are `signoff sim
+signoff/mixer.toml BENCH --corner C` for every bench and corner (the same
+decks and seeds as `signoff run`), with the core extracted from its layout.
 
 .. list-table::
    :header-rows: 1
@@ -23,14 +26,17 @@ names the run.
      - serious
      - No tail capacitor, collector amplitude A = a1 I Rp with a1 measured,
        Rp about 135 ohm, coupling capacitor at least six times the gate load.
-     - quadrature bench prints a_v, a_g_v and vce_max_v at every corner.
-       In the whole sign-off run of this commit: a_v 0.373 V, a_g_v 0.326 V and vce_max_v 1.40 V at tt, high linearity.
+     - quadrature bench prints a_v, a_g_v and vce_max_v at every corner. In
+       the runs of this commit: a_v 0.401 V, a_g_v 0.338 V and vce_max_v 1.203
+       V at tt, high linearity.
    * - O2
      - Taking the RC branch for I inverts the sign of the IF quadrature.
      - moderate
      - CR outputs drive the I buffer, RC outputs the Q buffer, both rings take
        the same port order.
-     - row function_typical, and the sign of phase_error_deg. In the whole sign-off run of this commit: if_quadrature_deg 89.9 at tt, phase_error_deg -0.05 at tt.
+     - row function_typical, and the sign of phase_error_deg. In the runs of
+       this commit: if_quadrature_deg 89.96 at tt, phase_error_deg -0.27 at
+       tt.
    * - O3
      - A plain 45:1 mirror gives about 3.2 mA instead of 4.5 mA, because the
        diode and the tails run at different Vds.
@@ -38,39 +44,50 @@ names the run.
      - The tail gate comes from a replica (npn13G2 over a tenth-size nMOS)
        inside a loop.
      - rows tail_current_high_linearity, tail_current_low_power and
-       tail_loop_stability. In the whole sign-off run of this commit: tail current 4.56 mA at tt, 4.22 to 4.81 mA over the corners (missed, listed); phase margin 105 degrees at tt, not measured at slow_cold (listed).
+       tail_loop_stability. In the runs of this commit: tail current 4.28 to
+       4.72 mA over the corners and both ranges, met; phase margin 89.7 to
+       92.9 degrees at the LO-on operating point.
    * - O4
      - A vbb replica of the buffer needs about 1 mA.
      - moderate
      - vbb hangs from vdd through an rppd drop, and the power was recounted.
-     - row power. In the whole sign-off run of this commit: 11.99 mW at tt, met.
+     - row power. In the runs of this commit: 13.42 mW at tt, met.
    * - O5
      - At -30 dBm RF the IF is 3 to 5 mV, and reltol 1e-3 moves the gain by up
        to 0.8 dB.
      - moderate
      - RF at -20 dBm, every deck sets reltol=1e-4 and method=gear.
-     - one conversion run at reltol 1e-4 against 1e-5. conversion deck of that run at tt, repeated with reltol 1e-5: cg_db moved by 0.0003 dB.
+     - one conversion run at reltol 1e-4 against 1e-5. On the first circuit,
+       the conversion deck at tt repeated with reltol 1e-5 moved cg_db by
+       0.0003 dB.
    * - L1
      - vbb at Vbe + 0.18 V leaves the tail no headroom at slow_cold and drives
        Vce to 1.51 to 1.77 V at 0 C and 1.32 V; power-up was not covered.
      - serious
      - vbb = vdd - delta, buffer HBTs at low current density, A at most
        0.42 V.
-     - row vce_max over both supply and temperature ends, row
-       vce_max_powerup, tail_vds_min_v printed. In the whole sign-off run of this commit: vce_max 1.439 V at worst (slow_cold, 1.08 V, 0 C, high linearity, +6 dBm), met; vce_max_powerup 1.36 V at worst, met; mean tail Vds with the LO on 0.11 V at slow_cold.
+     - row vce_max over both supply and temperature ends, row vce_max_powerup,
+       tail_vds_min_v printed. In the runs of this commit: vce_max 1.302 V at
+       worst (slow_cold, 1.08 V, 0 C, high linearity, +6 dBm), met;
+       vce_max_powerup 1.218 V at
+       worst (slow_cold), met; lowest tail Vds with the LO on 0.165 V at
+       slow_cold.
    * - L2
      - A 160 ohm tank at Q = 10 needs an added capacitor whose spread detunes
        it by about 2 dB, and IIP3 falls below +8 dBm at the capacitor corners.
      - serious
      - No tank capacitor, the inductor resonates with the collector load, an
        rppd brings the loaded Q to about 2.5.
-     - a_g_v printed at every corner, and the iip3 row (not built yet).
-       In the whole sign-off run of this commit: a_g_v 0.29 to 0.34 V over the corners; the iip3 row is not built yet (listed).
+     - a_g_v printed at every corner, and the iip3 row (not built yet). In the
+       runs of this commit: a_g_v 0.25 to 0.34 V over the corners and both
+       ranges; the iip3 row is not built yet (listed).
    * - L3
      - No corner stood at the worst point for conversion gain and IIP3.
      - moderate
      - The slow_hot corner (ss, 1.08 V, 70 C, bcs passives) was added.
-     - both conversion-gain rows at slow_hot. In the whole sign-off run of this commit: cg_high_linearity -5.95 to -4.57 dB over the four corners, slow_hot included, met on the schematic.
+     - both conversion-gain rows at slow_hot. In the runs of this commit:
+       cg_high_linearity -5.33 to -6.49 dB over the four corners, -5.33 dB at
+       slow_hot, met on the extracted core.
    * - B1
      - A fixed vbb drop cannot hold the buffer input window over the 6 dB LO
        step and the polyphase spread, so the stronger output saturates the
@@ -79,21 +96,25 @@ names the run.
      - delta steps with the range, 0.10 V in low power and 0.15 V in high
        linearity.
      - vbc_max_v printed in both ranges, row vce_max over the crossing of
-       range and LO power. In the whole sign-off run of this commit: vbc_max_v 0.57 V at tt and 0.68 V at slow_cold in high linearity, above the 0.5 V of the plan (printed, no row); row vce_max met.
+       range and LO power. In the runs of this commit: vbc_max_v 0.55 to 0.60
+       V in high linearity, above the 0.5 V of the plan (printed, no row, see
+       the design notes); row vce_max met.
    * - B2
      - A balun ratio of 0.7 leaves the conversion gain 0.4 dB from the -11 dB
        row before extraction.
      - serious
      - Balun ratio about 0.85.
-     - row cg_high_linearity at slow_hot, and the iip3 row (not built yet).
-       block testbench of the rings: ratio 0.85 at tt. In the whole sign-off run of this commit: cg_high_linearity met at slow_hot on the schematic; the extracted core and the iip3 row are not built yet (listed).
+     - row cg_high_linearity at slow_hot, and the iip3 row (not built yet). In
+       the runs of this commit: cg_high_linearity -5.33 dB at slow_hot on the
+       extracted core, met; balun ratio 0.74 at tt in high linearity; the iip3
+       row is not built yet (listed).
    * - B3
      - Isolation from conversion runs pushes the whole run over the 30-minute
        aim.
      - moderate
      - Isolation is measured in the quadrature bench with the LO alone.
-     - CPU time of each bench and wall time of the whole run in the design
-       notes. the whole sign-off run of this commit took 11 min 20 s on 8 cores; CPU times per bench are in the design notes.
+     - CPU time of each bench and wall time of the whole run, in the design
+       notes (Run time).
    * - B4
      - A replica at the DC tail Vds makes the tails carry 1.13 to 1.44 times
        their share once the LO raises the common emitters, and Vce reaches
@@ -101,26 +122,38 @@ names the run.
      - serious
      - The replica must see the tails' mean Vds with the LO on, or the tail
        must stay saturated.
-     - tail_current rows at every corner in both ranges, vce_max. In the whole sign-off run of this commit: tail rows missed at fast_hot and slow_cold (listed), vce_max met.
+     - tail_current rows at every corner in both ranges, vce_max. In the runs
+       of this commit: tail rows met at every corner in both ranges (4.28 to
+       4.72 mA), vce_max met.
    * - B5
      - Mismatch leakage has a Rayleigh amplitude, so mean - 3 sigma lies about
        14 dB below the RMS isolation, and a 45 dB target gives about 31 dB.
      - serious
      - Isolation budget is a mean of at least 55 dB at every mismatch corner.
-     - both lo_rf_isolation rows with their samples. In the whole sign-off run of this commit: mean - 3 sigma 56.2 dB at worst, met on the schematic.
+     - both lo_rf_isolation rows with their samples. In the runs of this
+       commit: mean - 3 sigma 66.9 dB at worst (fast_hot, high linearity), met
+       on the extracted core.
    * - B6
      - The collector amplitude window of 0.35 to 0.42 V does not hold over the
        rppd corners.
      - moderate
      - See R5: the tails are a fixed ratio of ibias, and the window is judged
        over corners.
-     - a_v and vbc_max_v printed at every corner. In the whole sign-off run of this commit: a_v 0.354 to 0.406 V in high linearity, 0.312 to 0.354 V in low power (row collector_swing_low_power missed at slow_hot, listed).
+     - a_v and vbc_max_v printed at every corner. In the runs of this commit:
+       a_v 0.370 to 0.404 V in high linearity, 0.307 to 0.348 V in low power
+       (row collector_swing_low_power missed, listed).
    * - R1
      - Short benches start from an operating point without LO, so a tail loop
        that senses the LO-on common emitter is read before it settles.
      - moderate
-     - The gate-line bypass was cut to 0.15 pF, so the loop settled within 2.5 ns of the LO start in the block bench of the first bias_gen, and the conversion and quadrature benches settle for 3 ns. The runs share no results, so the suggested operating point taken from a long run is not used. Rows tail_settled_* fail a run whose tail current still drifts.
-     - In the whole sign-off run of this commit: tail_settled_low_power met; tail_settled_high_linearity -1.10 % at slow_cold, missed and listed. Every vce_max run starts from an operating point without LO.
+     - Each buffer has its own replica loop with cascoded tails, which settle
+       within 0.7 ns of the LO start, and the conversion and quadrature
+       windows start at 1 ns. The runs share no results, so an operating
+       point taken from a long run is not used. Rows tail_settled_* fail a
+       run whose tail current still drifts.
+     - In the runs of this commit: tail_settled rows met, -0.084 % at worst
+       (slow_cold). Every vce_max run starts from an operating point without
+       LO.
    * - R2
      - An IIP3 fitted to single-tone compression reads Re(c) and can pass a
        mixer that misses +8 dBm.
@@ -134,17 +167,145 @@ names the run.
        short of 35 dB by the mean - 3 sigma rule.
      - serious
      - The isolation is judged with its samples in both ranges at every corner that the rows name, slow_hot included. The leakage of the built rings is far below the plan's estimate, so no resizing was made.
-     - row lo_rf_isolation_low_power with its samples. In the whole sign-off run of this commit: mean - 3 sigma 56.2 dB in low power at worst, met on the schematic; the extracted core is not drawn yet.
+     - row lo_rf_isolation_low_power with its samples. In the runs of this
+       commit: mean - 3 sigma 69.1 dB in low power at worst, met on the
+       extracted core.
    * - R4
      - I/Q balance and isolation are never judged at slow_hot, the corner of
        lowest LO swing.
      - moderate
      - Rows of the project's own hold gain imbalance, phase error at the three frequencies and isolation at slow_hot in both ranges, with 10 samples each.
-     - In the whole sign-off run of this commit: gain imbalance -0.27 dB (high linearity, met) and -0.78 dB (low power, missed); phase error -8.5 and -9.5 degrees (missed); isolation 59.0 and 58.2 dB (met). The misses are listed.
+     - In the runs of this commit: gain imbalance -0.27 dB (high linearity,
+       met) and -0.92 dB (low power, missed); phase error -5.22 and -6.27
+       degrees (missed); isolation 68.0 and 70.8 dB (met). The misses are
+       listed.
    * - R5
      - A tail current that tracks the rppd corner cannot stay within 5 % of
        4.5 mA, and the described reference cannot track anyway.
      - moderate
      - The tails are a fixed ratio of ibias, the tracking claim is dropped and
        the tank is sized for the rppd spread.
-     - In the whole sign-off run of this commit: rows collector_swing_high_linearity met (0.354 to 0.406 V) and collector_swing_low_power missed at slow_hot (0.312 V), listed. The tails copy 4.5 times ibias through the replica loop.
+     - In the runs of this commit: collector_swing_high_linearity met (0.370
+       to 0.404 V) and collector_swing_low_power missed (0.307 V at slow_hot),
+       listed. The tails copy 45 times ibias through the replica loops.
+   * - V1
+     - The I/Q phase error under mismatch read 3 sigma 6.5 to 9.6 degrees
+       against 4, and the IF quadrature spread as much over the same draws.
+     - serious
+     - Attributed by device group (`make attribution`): the buffer HBTs
+       carry the spread through their per-instance area draw. Each buffer side
+       is ten Nx=1 devices, and the core's LO lines are balanced in the
+       drawing.
+     - locked phase rows and their slow_hot rows, with if_phase_error_deg
+       printed by the conversion bench. In the runs of this commit: 3 sigma
+       -4.29 to 5.70 degrees in high linearity and -4.66 to -6.48 in low
+       power over the corners, missed and listed with four attempts;
+       if_phase_error_deg sigma 1.8 degrees at tt in high linearity.
+   * - V2
+     - 0 dBm of LO did not limit away the polyphase split at the passive
+       corners, and the low-power gain imbalance read 0.51 dB at slow_cold and
+       0.78 dB at slow_hot.
+     - serious
+     - A two-stage polyphase and tuned buffer inputs were tried and dropped
+       (see the design notes); the quadrature bench prints vb_min_v and
+       vb_max_v against the input window.
+     - locked row iq_gain_imbalance_low_power and its slow_hot row. In the
+       runs of this commit: 3 sigma 0.53 dB at tt, 0.66 dB at slow_cold,
+       -0.70 dB at fast_hot and -0.92 dB at slow_hot, missed and listed; vb
+       at 0 dBm 0.065 to 0.081 V, below the 0.08 V of the window at most
+       corners.
+   * - V3
+     - At slow_cold without LO the replica loop saturated, the tail current
+       spanned 4.22 to 4.81 mA, and the LO-start surge set the highest Vce.
+     - serious
+     - One replica loop per buffer, cascoded tail sources from their own
+       reference branch, source gate bypassed to vdd, tail reference trimmed
+       to centre the tails. Forward Vbc is left at 0.55 to 0.60 V with the
+       runs that show it harmless in the design notes.
+     - tail rows, tail_settled rows, tail_loop_stability at the LO-on
+       operating point in both ranges, tail_step_settling, vce_max and
+       vce_max_powerup. In the runs of this commit: tails 4.28 to 4.72 mA,
+       drift under 0.09 %, phase margin 89.7 to 92.9 degrees at every corner
+       in both ranges, step settling 10.6 to 12.3 ns, vce_max 1.302 V at worst,
+       all met.
+   * - V4
+     - A change of hl with the LO on was covered by no testbench.
+     - moderate
+     - Rangeswitch bench (whole circuit, hl toggled at 1.5 ns and 23.5 ns
+       with the LO running), and a switch-replica ladder at 1 mA that charges
+       the extra gates within 20 ns.
+     - rows range_switch_settling_* and vce_max_range_switch_*. In the runs
+       of this commit: settling 14.3 to 18.3 ns, highest Vce 1.301 V, met at
+       every corner.
+   * - V5
+     - The crossings that the specification's ranges allow had not been run.
+     - moderate
+     - design/crossings.toml adds three crossing corners, run by `make
+       crossings` outside CI.
+     - `make crossings` on this commit: every block works at the three
+       crossings; the collector amplitude leaves its window with the passives
+       (0.323 V in low power at bcs passives, 0.428 V in high linearity at
+       wcs passives) and the nominal phase error reaches 2.1 degrees, as at
+       the sign-off corners. Recorded in the design notes.
+   * - V6
+     - A fix for balance could cost linearity unseen before the model exists.
+     - moderate
+     - Single-tone compression bench in design/blocks.toml.
+     - input 1 dB compression point, high linearity, `signoff sim
+       design/blocks.toml compression`: +3.31 dBm at tt and +1.37 dBm at
+       slow_hot before the changes for balance (core as a schematic), +4.38 and +2.57
+       dBm on this commit (core extracted). Linearity did not fall.
+   * - V7
+     - The design notes quoted block testbenches that were not committed.
+     - moderate
+     - Figures of uncommitted block benches were dropped or replaced by
+       figures of committed benches; the design-only benches live in
+       design/blocks.toml and design/crossings.toml.
+     - every figure in the design notes names the committed bench and the run
+       that made it.
+   * - V8
+     - The whole run time after extraction and on 2 cores was unknown.
+     - moderate
+     - Windows start 1 ns after the LO instead of 3 ns, and the range change
+       toggles from 1.5 ns.
+     - CPU time of each bench and the wall time of the whole run after
+       extraction, in the design notes (Run time).
+   * - W1
+     - A fixed tail current cannot hold the collector amplitude within 0.35
+       to 0.42 V over the rppd spread and the range step.
+     - serious
+     - Fixed tail kept, with the analysis of a tracking reference in the
+       design notes (Bias).
+     - rows collector_swing_*. In the runs of this commit: high linearity met
+       (0.370 to 0.404 V), low power missed (0.307 to 0.348 V), listed.
+   * - W2
+     - The LO-off stability bench was optimistic and could not run at
+       slow_cold.
+     - serious
+     - The stability bench runs at the LO-on operating point, set by a DC
+       offset on the bases, in both ranges; LO off and the LO start are
+       covered by the settling rows and the ibias step row.
+     - rows tail_loop_stability and tail_loop_stability_low_power,
+       tail_settled_*, tail_step_settling. In the runs of this commit: 89.7
+       to 92.9 degrees, met at every corner in both ranges.
+   * - W3
+     - A patch to the drawn core no longer changes what is simulated, and
+       extraction renames inner nets.
+     - serious
+     - The circuit fault crosses the Q buffer inputs in the top level, a
+       schematic cell. The probed gate nets gi1m, gi3m, gq1m and gq3m are
+       labelled in the core's top cell. The layout fault patches
+       layout/core.py.
+     - faults of signoff/mixer.toml (function_typical) and signoff/core.toml
+       (LVS). The crossed Q buffer inputs read if_quadrature_deg -90.05 at tt
+       against 80 to 100 in a patched copy of this commit; the LVS result of
+       the layout fault is in the sign-off run of signoff/core.toml.
+   * - W4
+     - Finger-by-finger extraction multiplies each LO-on run.
+     - serious
+     - Tails settle within 0.7 ns of the LO start, so the windows start at
+       1 ns; one extracted quadrature run was timed as soon as the core was
+       drawn.
+     - quadrature at tt, high linearity: 33 s of CPU extracted against 10 s
+       on the schematic when first drawn (3 ns window start), 16.7 s on this
+       commit. The whole run is in the design notes (Run time).

@@ -20,41 +20,46 @@ The core (cells/core.spice) holds the polyphase filter and both rings with their
 
 ## Results
 
-Every figure below comes from one whole run of `signoff run signoff/mixer.toml` on the schematic of this commit (every block as kit transistors, rppd and cap_cmim, with estimated wire loads), wall time 11 min 20 s on 8 cores. No figure comes from the model or from an extracted layout yet. Mismatch rows give mean ± 3 sigma of 10 fixed-seed samples. "Met" means met at every corner that the row names.
+Every figure below comes from the runs of this commit made with `signoff sim signoff/mixer.toml BENCH --corner C` for every bench and corner, which run the same decks, corners and fixed seeds as `signoff run`, and from `signoff run signoff/core.toml`. In every row that includes the core, the core is simulated from the netlist extracted from layout/core.py (capacitance only) and the LO buffers, bias_gen and the baluns are schematics; the stability rows hold bias_gen and the LO buffers alone, as schematics. No figure comes from the model, which is not built. Mismatch rows give mean ± 3 sigma of 10 fixed-seed samples. "Met" means met at every corner that the row names.
 
-| row | limit | tt | worst, where | status |
-|---|---|---|---|---|
-| function_typical: Q IF over I IF | 80 to 100° | 89.9° | 89.9°, tt | met |
-| function_corners | 80 to 100° | 89.9° | 88.2°, fast_hot | met |
-| cg_high_linearity, +6 dBm LO | ≥ −11 dB (extracted) | −5.20 dB | −5.95 dB, slow_cold | met on the schematic |
-| cg_low_power, 0 dBm LO | ≥ −13 dB (extracted) | −4.74 dB | −5.27 dB, slow_cold | met on the schematic |
-| iq_gain_imbalance_high_linearity | ±0.5 dB | −0.18 to 0.21 dB | 0.33 dB, slow_cold | met |
-| iq_gain_imbalance_low_power | ±0.5 dB | −0.24 to 0.22 dB | 0.51 dB, slow_cold | missed |
-| iq_phase_imbalance_high_linearity | ±4° | −6.5 to 6.9° | −8.1°, fast_hot, 23.5 GHz | missed |
-| iq_phase_imbalance_low_power | ±4° | −7.6 to 8.2° | 9.6°, slow_cold, 23.5 GHz | missed |
-| lo_rf_isolation_high_linearity | ≥ 35 dB (extracted) | 58.2 dB | 58.0 dB, fast_hot | met on the schematic |
-| lo_rf_isolation_low_power | ≥ 35 dB (extracted) | 56.5 dB | 56.2 dB, fast_hot | met on the schematic |
-| power, high linearity | ≤ 20 mW | 11.99 mW | tt only | met |
-| vce_max, both ranges, 0 and +6 dBm, 0 and 70 °C, 1.08 and 1.32 V | ≤ 1.45 V | 1.40 V | 1.439 V, slow_cold, 1.08 V, 0 °C | met |
-| tail_loop_stability | ≥ 45° | 105° | not measured at slow_cold | missed |
-| iip3, iip3_stretch, model_agreement | ≥ 8 dBm, ≥ 12 dBm, ±1 dB | | model not built | not built |
+| row | limit | netlist | tt | worst, where | status |
+|---|---|---|---|---|---|
+| function_typical: Q IF over I IF | 80 to 100° | extracted core | 89.96° | tt only | met |
+| function_corners | 80 to 100° | extracted core | 89.96° | 88.49°, fast_hot | met |
+| cg_high_linearity, +6 dBm LO | ≥ −11 dB | extracted core | −5.92 dB | −6.49 dB, slow_cold | met |
+| cg_low_power, 0 dBm LO | ≥ −13 dB | extracted core | −6.02 dB | −6.59 dB, slow_hot | met |
+| iq_gain_imbalance_high_linearity | ±0.5 dB | extracted core | 0.31 dB | 0.35 dB, slow_cold | met |
+| iq_gain_imbalance_low_power | ±0.5 dB | extracted core | 0.53 dB | −0.70 dB, fast_hot | missed |
+| iq_phase_imbalance_high_linearity | ±4° | extracted core | −4.29° | 5.70°, slow_cold, 23.5 GHz | missed |
+| iq_phase_imbalance_low_power | ±4° | extracted core | −4.66° | −6.48°, fast_hot, 23.5 GHz | missed |
+| lo_rf_isolation_high_linearity | ≥ 35 dB | extracted core | 67.3 dB | 66.9 dB, fast_hot | met |
+| lo_rf_isolation_low_power | ≥ 35 dB | extracted core | 69.2 dB | 69.1 dB, slow_cold | met |
+| power, high linearity | ≤ 20 mW | extracted core | 13.42 mW | tt only | met |
+| vce_max, both ranges, 0 and +6 dBm, 0 and 70 °C, 1.08 and 1.32 V | ≤ 1.45 V | extracted core | 1.259 V | 1.302 V, slow_cold, 1.08 V, 0 °C | met |
+| tail_loop_stability, high linearity, LO-on operating point | ≥ 45° | schematic | 89.7° | 89.7°, tt | met |
+| iip3, iip3_stretch, model_agreement | ≥ 8 dBm, ≥ 12 dBm, ±1 dB | | | model not built | not built |
 
 Rows of the project's own:
 
-| row | limit | tt | worst, where | status |
-|---|---|---|---|---|
-| vce_max_powerup, ramp at 0 °C and 1.32 V | ≤ 1.45 V | 1.22 V | 1.36 V, fast_hot | met |
-| tail_current_high_linearity | 4.275 to 4.725 mA | 4.56 mA | 4.81 mA, fast_hot | missed |
-| tail_current_low_power | 4.275 to 4.725 mA | 4.55 mA | 4.79 mA, fast_hot; 4.22 mA, slow_cold | missed |
-| tail_settled_high_linearity | ±1 % | −0.09 % | −1.10 %, slow_cold | missed |
-| tail_settled_low_power | ±1 % | −0.02 % | −0.19 %, slow_cold | met |
-| collector_swing_high_linearity | 0.35 to 0.42 V | 0.373 V | 0.354 V, slow_hot | met |
-| collector_swing_low_power | 0.35 to 0.42 V | 0.351 V | 0.312 V, slow_hot | missed |
-| I/Q gain imbalance at slow_hot, high linearity / low power | ±0.5 dB | | −0.27 dB / −0.78 dB | met / missed |
-| I/Q phase imbalance at slow_hot, high linearity / low power | ±4° | | −8.5° / −9.5°, 23.5 GHz | missed |
-| LO-to-RF isolation at slow_hot, high linearity / low power | ≥ 35 dB | | 59.0 dB / 58.2 dB | met |
+| row | limit | netlist | tt | worst, where | status |
+|---|---|---|---|---|---|
+| tail_loop_stability_low_power | ≥ 45° | schematic | 89.8° | 89.8°, tt | met |
+| vce_max_powerup, ramp at 0 °C and 1.32 V | ≤ 1.45 V | extracted core | 1.176 V | 1.218 V, slow_cold | met |
+| tail_current_high_linearity | 4.275 to 4.725 mA | extracted core | 4.44 mA | 4.299 mA, slow_cold; 4.719 mA, fast_hot | met |
+| tail_current_low_power | 4.275 to 4.725 mA | extracted core | 4.42 mA | 4.282 mA, slow_cold | met |
+| tail_settled_high_linearity / low_power | ±1 % | extracted core | −0.02 % | −0.084 %, slow_cold | met |
+| tail_step_settling, 5 % step of ibias | ≤ 15 ns | extracted core | 11.1 ns | 12.3 ns, slow_cold | met |
+| collector_swing_high_linearity | 0.35 to 0.42 V | extracted core | 0.401 V | 0.370 V, slow_hot | met |
+| collector_swing_low_power | 0.35 to 0.42 V | extracted core | 0.347 V | 0.307 V, slow_hot | missed |
+| range_switch_settling, from either range | ≤ 20 ns | extracted core | 17.2 ns | 18.3 ns, slow_cold | met |
+| vce_max_range_switch, from either range | ≤ 1.45 V | extracted core | 1.214 V | 1.301 V, slow_cold | met |
+| I/Q gain imbalance at slow_hot, high linearity / low power | ±0.5 dB | extracted core | | −0.27 dB / −0.92 dB | met / missed |
+| I/Q phase imbalance at slow_hot, high linearity / low power | ±4° | extracted core | | −5.22° / −6.27°, 23.5 GHz | missed |
+| LO-to-RF isolation at slow_hot, high linearity / low power | ≥ 35 dB | extracted core | | 68.0 dB / 70.8 dB | met |
 
-Every missed row stands in signoff/pending with its figure and reason. The plots in doc/plots (drawn by `make plots` from the same run) show the I and Q IF waveforms and the LO buffer collectors and switch gates at tt.
+The drawn core alone (signoff/core.toml) passes DRC with no errors and LVS, and its row polyphase_quadrature (I over Q phase at the buffer inputs, ±1.5°) reads −0.61° at worst (slow_cold, 24.5 GHz, low power). Its planted layout fault (two LO tongues that short cip to cin) is caught by LVS, and the planted circuit fault of the mixer (the Q buffer inputs crossed) by function_typical.
+
+Every missed row stands in signoff/pending with its figure and reason, and doc/design_notes.rst records the attempts. The plots in doc/plots show the I and Q IF waveforms and the LO buffer collectors and switch gates at tt, and the drawn core.
 
 ![IF waveforms at tt](doc/plots/if_waveforms.png)
 
