@@ -400,7 +400,14 @@ on schematics. The extracted core costs 2 to 3 times the schematic per run
 (quadrature at tt in high linearity: 33 s extracted against 10 s on the
 schematic with the first 3 ns window start), and the rangeswitch, powerup and
 step benches add about 100 minutes. Starting the windows at 1 ns instead of
-3 ns halved each quadrature run. @@CIWALL@@
+3 ns halved each quadrature run.
+
+The whole `.ci/run` on a clean clone of the commit that these notes describe,
+with an empty HOME on 8 cores, took 29 min 9 s of wall time and 213 min of
+user CPU time, the sign-off of the core (DRC, LVS, extraction, its row and its
+fault) included. The long single runs (rangeswitch, powerup and step) were
+started last and set the end of the run. On 2 cores the same work is about
+107 minutes, close to the 120-minute cut.
 
 Design failures
 ---------------

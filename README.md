@@ -20,7 +20,7 @@ The core (cells/core.spice) holds the polyphase filter and both rings with their
 
 ## Results
 
-Every figure below comes from the runs of this commit made with `signoff sim signoff/mixer.toml BENCH --corner C` for every bench and corner, which run the same decks, corners and fixed seeds as `signoff run`, and from `signoff run signoff/core.toml`. In every row that includes the core, the core is simulated from the netlist extracted from layout/core.py (capacitance only) and the LO buffers, bias_gen and the baluns are schematics; the stability rows hold bias_gen and the LO buffers alone, as schematics. No figure comes from the model, which is not built. Mismatch rows give mean ± 3 sigma of 10 fixed-seed samples. "Met" means met at every corner that the row names.
+Every figure below comes from the runs of this commit made with `signoff sim signoff/mixer.toml BENCH --corner C` for every bench and corner, which run the same decks, corners and fixed seeds as `signoff run`. One `.ci/run` on a clean clone of the same circuit gave the same figures (mixer SIGNOFF OPEN with 25 of 34 spec items met and every miss listed, core SIGNOFF PASS, 29 min on 8 cores). In every row that includes the core, the core is simulated from the netlist extracted from layout/core.py (capacitance only) and the LO buffers, bias_gen and the baluns are schematics; the stability rows hold bias_gen and the LO buffers alone, as schematics. No figure comes from the model, which is not built. Mismatch rows give mean ± 3 sigma of 10 fixed-seed samples. "Met" means met at every corner that the row names.
 
 | row | limit | netlist | tt | worst, where | status |
 |---|---|---|---|---|---|
@@ -57,9 +57,9 @@ Rows of the project's own:
 | I/Q phase imbalance at slow_hot, high linearity / low power | ±4° | extracted core | | −5.22° / −6.27°, 23.5 GHz | missed |
 | LO-to-RF isolation at slow_hot, high linearity / low power | ≥ 35 dB | extracted core | | 68.0 dB / 70.8 dB | met |
 
-The drawn core alone (signoff/core.toml) passes DRC with no errors and LVS, and its row polyphase_quadrature (I over Q phase at the buffer inputs, ±1.5°) reads −0.61° at worst (slow_cold, 24.5 GHz, low power). Its planted layout fault (two LO tongues that short cip to cin) is caught by LVS, and the planted circuit fault of the mixer (the Q buffer inputs crossed) by function_typical.
+The drawn core alone (signoff/core.toml) passes DRC with no errors and LVS, and its row polyphase_quadrature (I over Q phase at the buffer inputs, ±1.5°) reads −0.98° at worst (fast_hot, 23.5 GHz, low power). Its planted layout fault (two LO tongues that short cip to cin) is caught by LVS, and the planted circuit fault of the mixer (the Q buffer inputs crossed) by function_typical.
 
-Every missed row stands in signoff/pending with its figure and reason, and doc/design_notes.rst records the attempts. The plots in doc/plots show the I and Q IF waveforms and the LO buffer collectors and switch gates at tt, and the drawn core.
+Every missed row stands in signoff/pending with its figure and reason, and doc/design_notes.rst records the attempts. The plots in doc/plots (drawn by `make plots` from that `.ci/run`) show the I and Q IF waveforms and the LO buffer collectors and switch gates at tt, and the drawn core.
 
 ![IF waveforms at tt](doc/plots/if_waveforms.png)
 
