@@ -145,19 +145,26 @@ def conversion(folder):
     }
 
 
-def quadrature(folder):
-    params = read_params(folder / "quadrature_params.txt")
-    table = read_table(folder / "quadrature.txt")
-    time = column(table, "time")
+def lo_window(folder, bench):
+    params = read_params(folder / f"{bench}_params.txt")
+    table = read_table(folder / f"{bench}.txt")
     flo, start = params["flo"], params["tstart"]
-    stop = start + params["periods"] / flo
+    return params, table, column(table, "time"), flo, start, start + params["periods"] / flo
+
+
+def quadrature_error_deg(leading, lagging):
+    return wrap_degrees(math.degrees(np.angle(leading) - np.angle(lagging)) - 90.0)
+
+
+def quadrature(folder):
+    params, table, time, flo, start, stop = lo_window(folder, "quadrature")
 
     def amplitude(name):
         return phasor(time, column(table, name), flo, start, stop)
 
     gate_i = amplitude("gate_i")
     gate_q = amplitude("gate_q")
-    phase_error = wrap_degrees(math.degrees(np.angle(gate_i) - np.angle(gate_q)) - 90.0)
+    phase_error = quadrature_error_deg(gate_i, gate_q)
     leak = abs(amplitude("rf_port"))
     leak_watt = max(leak, 1e-30) ** 2 / (2 * params["rsource"])
     isolation = params["lo_dbm"] - 10 * math.log10(leak_watt / 1e-3)
@@ -188,17 +195,13 @@ def quadrature(folder):
 
 
 def polyphase(folder):
-    params = read_params(folder / "polyphase_params.txt")
-    table = read_table(folder / "polyphase.txt")
-    time = column(table, "time")
-    flo, start = params["flo"], params["tstart"]
-    stop = start + params["periods"] / flo
+    _, table, time, flo, start, stop = lo_window(folder, "polyphase")
     base_i = phasor(time, column(table, "base_i"), flo, start, stop)
     base_q = phasor(time, column(table, "base_q"), flo, start, stop)
     if min(abs(base_i), abs(base_q)) <= 0:
         raise MeasureError("a buffer input is silent")
     return {
-        "phase_error_deg": wrap_degrees(math.degrees(np.angle(base_i) - np.angle(base_q)) - 90.0),
+        "phase_error_deg": quadrature_error_deg(base_i, base_q),
         "split_db": 20 * math.log10(abs(base_i) / abs(base_q)),
         "vb_v": min(abs(base_i), abs(base_q)) / 2,
         "tail_ma": mean(time, column(table, "supply_a"), start, stop) / 2 * 1e3,

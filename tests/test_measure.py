@@ -12,6 +12,10 @@ import measure  # noqa: E402
 CASES = Path(__file__).resolve().parent / "cases"
 SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "measure.py"
 
+
+def run_script(*args):
+    return subprocess.run([sys.executable, str(SCRIPT), *map(str, args)], capture_output=True, text=True)
+
 FLO = 24e9
 FRF = 24.24e9
 FIF = FRF - FLO
@@ -205,18 +209,14 @@ def test_stability_rejects_positive_feedback(tmp_path):
 
 
 def test_missing_table_fails(tmp_path):
-    result = subprocess.run([sys.executable, str(SCRIPT), "conversion", str(tmp_path)], capture_output=True, text=True)
+    result = run_script("conversion", tmp_path)
     assert result.returncode == 1
     assert "conversion" in result.stderr
     assert result.stdout == ""
 
 
 def test_garbled_table_fails():
-    result = subprocess.run(
-        [sys.executable, str(SCRIPT), "conversion", str(CASES / "garbled_conversion")],
-        capture_output=True,
-        text=True,
-    )
+    result = run_script("conversion", CASES / "garbled_conversion")
     assert result.returncode == 1
     assert result.stdout == ""
 
@@ -227,7 +227,7 @@ def test_unparsed_parameter_line_fails():
 
 
 def test_unknown_bench_is_a_usage_error():
-    result = subprocess.run([sys.executable, str(SCRIPT), "noise"], capture_output=True, text=True)
+    result = run_script("noise")
     assert result.returncode == 2
 
 
@@ -321,11 +321,7 @@ def test_polyphase_i_lagging(tmp_path):
 
 
 def test_polyphase_garbled_table_fails():
-    result = subprocess.run(
-        [sys.executable, str(SCRIPT), "polyphase", str(CASES / "garbled_polyphase")],
-        capture_output=True,
-        text=True,
-    )
+    result = run_script("polyphase", CASES / "garbled_polyphase")
     assert result.returncode == 1
     assert "polyphase" in result.stderr
     assert result.stdout == ""
