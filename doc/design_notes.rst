@@ -532,6 +532,13 @@ RF buses loaded unequally
    the I IF lines 37.3 fF against 31.7 fF for Q. The RF bus order was swapped
    between the rows and the bus pitch raised to 2.0 um.
 
+Planted circuit fault no longer applying
+   Splitting the tail gate line into vtaili and vtailq changed the line of
+   the top level that the crossed-Q-buffer patch edits, so the patch no
+   longer applied and the fault could not run. The patch was made again
+   against the split lines, and in a patched copy the conversion bench reads
+   if_quadrature_deg -90.05 at tt, which function_typical rejects.
+
 Quadrature window past the end of the run
    The deck wrote the window end with six digits, which at 23.5 GHz lies 3 fs
    past the last time point, and the measurement refused the run. The deck
