@@ -33,6 +33,44 @@ test:
 plots:
 	$(PYTHON) scripts/plots.py build/signoff/mixer/spec/conversion/tt build/signoff/mixer/spec/quadrature/tt doc/plots
 
+# datasheet sweeps at tt, one run folder per point; not part of the sign-off
+# rows missed away from the nominal LO are no error here, but a point that gives no figure fails the target after every run
+RANGES := high_linearity:1:6 low_power:0:0
+LO_POWERS := -3 -1.5 0 1.5 3 4.5 6 7.5 9
+LO_FREQUENCIES := 23.5 23.625 23.75 23.875 24 24.125 24.25 24.375 24.5
+SWEEP_JOBS := 3
+.PHONY: sweep-lo-power sweep-lo-frequency
+SWEEP_POINT = out=$$0; mkdir -p $$out && $(SIGNOFF) sim $(CONFIG) "$$@" --corner tt --samples 0 -j 1 --out $$out > $$out.log 2>&1; \
+	set -- $$out/spec/*/*/; [ $$\# -eq 1 ] && $(PYTHON) benches/measure.py $$(basename $$(dirname $$1)) $$1 > /dev/null \
+	    || { echo "$$out gave no figure, see $$out.log"; exit 1; }
+
+sweep-lo-power: gds
+	rm -rf build/sweeps/lo_power
+	for entry in $(RANGES); do \
+	    range=$${entry%%:*}; hl=$$(echo $$entry | cut -d: -f2); \
+	    for dbm in $(LO_POWERS); do \
+	        echo build/sweeps/lo_power/$$range/lo_dbm_$$dbm conversion --at hl=$$hl --at lo_dbm=$$dbm; \
+	    done; \
+	done | xargs -L 1 -P $(SWEEP_JOBS) sh -c '$(SWEEP_POINT)'
+
+# the conversion window is one IF period and must hold whole RF periods, and the deck writes flo and frf
+# with six digits, so each point takes flo = k fif and frf = (k + 1) fif with fif on a 100 kHz grid:
+# the IF stays within 1.2 MHz of 240 MHz and flo within 4 MHz of the point
+# temp and vdd are given again because the vce_max row sweeps them
+sweep-lo-frequency: gds
+	rm -rf build/sweeps/lo_frequency
+	for entry in $(RANGES); do \
+	    range=$${entry%%:*}; hl=$$(echo $$entry | cut -d: -f2); dbm=$${entry##*:}; \
+	    for ghz in $(LO_FREQUENCIES); do \
+	        point=$$(awk -v ghz=$$ghz 'BEGIN { k = int(ghz / 0.24 + 0.5); fif = int(ghz * 1e4 / k + 0.5) * 1e5; \
+	            printf "%.0f %.0f", k * fif, (k + 1) * fif }'); \
+	        flo=$${point% *}; frf=$${point#* }; \
+	        fixed="--at hl=$$hl --at lo_dbm=$$dbm --at flo=$$flo"; \
+	        echo build/sweeps/lo_frequency/$$range/conversion_$$ghz conversion $$fixed --at frf=$$frf; \
+	        echo build/sweeps/lo_frequency/$$range/quadrature_$$ghz quadrature $$fixed --at temp=27 --at vdd=1.2; \
+	    done; \
+	done | xargs -L 1 -P $(SWEEP_JOBS) sh -c '$(SWEEP_POINT)'
+
 # shortest benches once at each crossing corner, both ranges; not part of the sign-off, and a missed row fails the target only after every run
 # temp and vdd are given again because rows of the sign-off sweep them
 CROSSINGS := fast_hot_low_supply:70:1.08 slow_cold_fast_passives:0:1.08 fast_hot_slow_passives:70:1.32
