@@ -2,13 +2,21 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/mixer.toml
 KLAYOUT ?= klayout
+OPENVAF ?= openvaf
 PDK_ROOT ?= /opt/pdk
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all gds layout-plot conversion quadrature signoff test plots crossings attribution clean
+.PHONY: all model gds layout-plot conversion quadrature signoff test plots crossings two_tone attribution clean
 
-all: gds
+all: gds model
+
+# compiled verilog-a model of the rings, loaded by the model bench
+model: build/model/hohlweg_mixer.osdi
+
+build/model/hohlweg_mixer.osdi: model/hohlweg_mixer.va
+	mkdir -p build/model
+	$(OPENVAF) $< -o $@
 
 # redrawn every time, so a patched script never leaves an old drawing behind
 gds:
@@ -90,6 +98,19 @@ crossings: gds
 	            --out build/crossings/$$corner/stability-hl$$hl || status=1; \
 	    done; \
 	done; exit $$status
+
+# full two-tone runs on the extracted core at tt, high linearity, one level a run, set beside the intercept
+# of the model fitted at tt; not part of the sign-off
+TWO_TONE_DBM := -12 -8 -4
+two_tone: gds model
+	rm -rf build/two_tone
+	status=0; \
+	printf '%s\n' $(TWO_TONE_DBM) | xargs -P 3 -I{} $(SIGNOFF) sim design/two_tone.toml two_tone --corner tt --samples 0 \
+	    -j 1 --at rf_dbm={} --out build/two_tone/transistor_{} || status=1; \
+	$(SIGNOFF) sim $(CONFIG) model --corner tt -j 1 --out build/two_tone/model_run || status=1; \
+	$(PYTHON) benches/model.py collect build/two_tone build/two_tone/model_run/spec/model/tt/model_two_tone_high_linearity.csv \
+	    $$(dirname build/two_tone/transistor_*/spec/two_tone/*/two_tone.csv) || status=1; \
+	exit $$status
 
 # i/q phase spread by device group, same seeds; not part of the sign-off
 attribution: gds

@@ -1,0 +1,182 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+import model  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+LEVELS = (-8, -5, -2, 1)
+AMPLITUDES = [model.available_amplitude(level) for level in LEVELS]
+
+
+def sweep(g0, c, d=0j):
+    return [g0 * (1 + c * a**2 + d * a**4) for a in AMPLITUDES]
+
+
+# cubic fit
+
+def test_available_amplitude_of_zero_dbm():
+    # 1 mW into 50 ohm is 0.316 V peak at the load, twice that open circuit
+    assert model.available_amplitude(0) == pytest.approx(0.6325, abs=1e-4)
+
+
+def test_cubic_fit_recovers_a_known_complex_coefficient():
+    g0 = 0.5 * np.exp(1j * 0.7)
+    c = -0.0812 + 0.0143j
+    d = 0.004 - 0.002j
+    found_g0, found_c, found_d, misfit = model.fit_cubic(AMPLITUDES, sweep(g0, c, d))
+    assert abs(found_g0 - g0) < 1e-9
+    assert abs(found_c - c) < 1e-6
+    assert abs(found_d - d) < 1e-6
+    assert misfit < 1e-6
+
+
+def test_cubic_fit_catches_a_factor_of_two_and_a_swapped_sign():
+    c = -0.0812 + 0.0143j
+    found = model.fit_cubic(AMPLITUDES, sweep(0.5, c))[1]
+    assert abs(found - 2 * c) > 0.05
+    assert abs(found - c.conjugate()) > 0.02
+    assert abs(found + c) > 0.1
+    doubled = model.fit_cubic(AMPLITUDES, sweep(0.5, 2 * c))[1]
+    assert doubled == pytest.approx(2 * c, abs=1e-6)
+
+
+def test_cubic_fit_reports_a_sweep_that_is_no_polynomial():
+    gains = sweep(0.5, -0.08 + 0.01j)
+    gains[2] *= 1.02
+    assert model.fit_cubic(AMPLITUDES, gains)[3] > 0.1
+
+
+@pytest.mark.parametrize("amplitudes, gains", [
+    (AMPLITUDES[:3], sweep(0.5, -0.08)[:3]),
+    (AMPLITUDES, sweep(0.5, -0.08)[:3]),
+    ([0.1, 0.1, 0.2, 0.3], sweep(0.5, -0.08)),
+    (AMPLITUDES, [0.5, 0.5, float("nan"), 0.4]),
+    ([0.0, 0.1, 0.2, 0.3], sweep(0.5, -0.08)),
+])
+def test_cubic_fit_refuses_missing_or_garbled_input(amplitudes, gains):
+    with pytest.raises(measure.MeasureError):
+        model.fit_cubic(amplitudes, gains)
+
+
+# conductance curve
+
+def softplus_curve(gate, vch, beta, vth, knee, theta, alpha=1.0):
+    s = knee * np.log1p(np.exp((gate - vch - vth) / knee))
+    return beta * s**alpha / (1 + theta * s**alpha)
+
+
+def test_conductance_fit_recovers_the_curve():
+    gate = np.arange(0, 1.6, 0.01)
+    g = softplus_curve(gate, 0.3, 0.034, 0.52, 0.046, 0.6)
+    beta, vth, knee, theta, alpha, error = model.fit_conductance(gate, g, 0.3)
+    assert vth == pytest.approx(0.52, abs=0.006)
+    assert knee == pytest.approx(0.046, abs=0.003)
+    assert beta == pytest.approx(0.034, rel=0.03)
+    assert theta == pytest.approx(0.6, abs=0.05)
+    assert alpha == pytest.approx(1.0, abs=0.03)
+    assert error < 0.01
+    # the channel voltage shifts the threshold it reports
+    assert model.fit_conductance(gate, g, 0.2)[1] == pytest.approx(0.62, abs=0.006)
+
+
+def test_conductance_fit_follows_a_steeper_onset():
+    # alpha, knee and theta trade against each other here, so the curve is compared and not the numbers
+    gate = np.arange(0, 1.6, 0.01)
+    g = softplus_curve(gate, 0.29, 0.069, 0.425, 0.052, 1.4, alpha=1.9)
+    beta, vth, knee, theta, alpha, error = model.fit_conductance(gate, g, 0.29)
+    fitted = softplus_curve(gate, 0.29, beta, vth, knee, theta, alpha)
+    conducting = g > 0.1 * g.max()
+    assert error < 0.005
+    assert np.max(np.abs(fitted[conducting] / g[conducting] - 1)) < 0.01
+    doubled = model.fit_conductance(gate, 2 * g, 0.29)
+    assert doubled[0] == pytest.approx(2 * beta, rel=1e-6)
+    assert doubled[1:5] == pytest.approx((vth, knee, theta, alpha), rel=1e-6)
+
+
+def test_conductance_fit_refuses_a_switch_that_never_conducts():
+    gate = np.arange(0, 1.6, 0.01)
+    with pytest.raises(measure.MeasureError):
+        model.fit_conductance(gate, np.zeros_like(gate), 0.3)
+    with pytest.raises(measure.MeasureError):
+        model.fit_conductance(gate[:5], gate[:5], 0.3)
+
+
+# intercept
+
+def test_intercept_of_one_level_takes_slopes_one_and_three():
+    # fundamental 30 dB above the third-order product at -10 dBm puts the intercept at +5 dBm
+    assert model.intercept_dbm([-10], [-20.0], [-50.0]) == (5.0, 1.0, 3.0)
+
+
+def test_intercept_from_lines_with_their_slopes():
+    levels = [-14, -10, -6]
+    iip3 = 12.5
+    fundamental = [level - 6.0 for level in levels]
+    im3 = [3 * level - 2 * iip3 - 6.0 for level in levels]
+    found, slope_1, slope_3 = model.intercept_dbm(levels, fundamental, im3)
+    assert found == pytest.approx(iip3, abs=1e-9)
+    assert slope_1 == pytest.approx(1.0)
+    assert slope_3 == pytest.approx(3.0)
+    # an intercept 3 dB lower doubles the third-order product
+    doubled = [x + 20 * math.log10(2) for x in im3]
+    assert model.intercept_dbm(levels, fundamental, doubled)[0] == pytest.approx(iip3 - 3.01, abs=0.01)
+    # swapped lines put the product above its fundamental
+    with pytest.raises(measure.MeasureError):
+        model.intercept_dbm(levels, im3, fundamental)
+
+
+def test_intercept_reports_the_slopes_that_the_points_follow():
+    levels = [-14, -10, -6]
+    im3 = [2.5 * level - 40.0 for level in levels]
+    assert model.intercept_dbm(levels, [level - 6.0 for level in levels], im3)[2] == pytest.approx(2.5)
+
+
+@pytest.mark.parametrize("levels, fundamental, im3", [
+    ([], [], []),
+    ([-10, -6], [-20.0], [-50.0, -38.0]),
+    ([-10, -10], [-20.0, -20.0], [-50.0, -50.0]),
+    ([-10], [float("inf")], [-50.0]),
+])
+def test_intercept_refuses_missing_or_garbled_input(levels, fundamental, im3):
+    with pytest.raises(measure.MeasureError):
+        model.intercept_dbm(levels, fundamental, im3)
+
+
+def test_worst_intercept_is_the_lower_in_either_order():
+    assert model.worst_intercept({"i": 13.2, "q": 12.1}) == (12.1, "q")
+    assert model.worst_intercept({"i": 12.1, "q": 13.2}) == (12.1, "i")
+    with pytest.raises(measure.MeasureError):
+        model.worst_intercept({"i": 13.2})
+
+
+def two_tone_wave(time, fundamental, im3_low, im3_high):
+    flo, f1, f2 = 24e9, 24.24e9, 24.28e9
+    wave = fundamental * np.cos(2 * math.pi * (f1 - flo) * time + 0.3)
+    wave += fundamental * np.cos(2 * math.pi * (f2 - flo) * time - 1.1)
+    wave += im3_low * np.cos(2 * math.pi * (2 * f1 - f2 - flo) * time + 2.0)
+    wave += im3_high * np.cos(2 * math.pi * (2 * f2 - f1 - flo) * time - 0.4)
+    wave += 0.05 * np.cos(2 * math.pi * flo * time)
+    return wave
+
+
+def test_two_tone_products_pick_the_larger_product_in_either_order():
+    start, stop = 1e-9, 1e-9 + 25e-9
+    time = np.linspace(0, stop, 400001)
+    for low, high in ((1e-4, 3e-4), (3e-4, 1e-4)):
+        fundamental, im3 = model.two_tone_products(time, two_tone_wave(time, 0.1, low, high),
+                                                   24e9, 24.24e9, 24.28e9, start, stop)
+        assert fundamental == pytest.approx(20 * math.log10(0.1), abs=0.01)
+        assert im3 == pytest.approx(20 * math.log10(3e-4), abs=0.05)
+
+
+def test_two_tone_products_refuse_a_window_of_broken_periods():
+    time = np.linspace(0, 20e-9, 100001)
+    with pytest.raises(measure.MeasureError):
+        model.two_tone_products(time, two_tone_wave(time, 0.1, 1e-4, 1e-4), 24e9, 24.24e9, 24.28e9, 1e-9, 19e-9)
