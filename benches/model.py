@@ -540,6 +540,10 @@ def collect(output, model_csv, runs):
     theirs, model_channel, model_slope = csv_intercept(model_rows)
     text = (f"transistor_iip3_dbm = {ours:.2f}\ntransistor_im3_slope = {slope:.3f}\n"
             f"model_iip3_dbm = {theirs:.2f}\nmodel_im3_slope = {model_slope:.3f}\n")
+    # each level on its own, since the held slopes average over a product that grows faster than cubic
+    for row in transistor:
+        single, _, _ = csv_intercept(row[None, :])
+        text += f"transistor_iip3_at_{row[0]:g}_dbm = {single:.2f}\n"
     (output / "iip3.txt").write_text(text)
     return text
 

@@ -180,3 +180,49 @@ def test_two_tone_products_refuse_a_window_of_broken_periods():
     time = np.linspace(0, 20e-9, 100001)
     with pytest.raises(measure.MeasureError):
         model.two_tone_products(time, two_tone_wave(time, 0.1, 1e-4, 1e-4), 24e9, 24.24e9, 24.28e9, 1e-9, 19e-9)
+
+
+# two-tone tables
+
+def two_tone_rows(iip3_i, iip3_q, levels=(-12, -8, -4)):
+    rows = {"i": [], "q": []}
+    for level in levels:
+        for channel, iip3 in (("i", iip3_i), ("q", iip3_q)):
+            fundamental = level - 16.0
+            rows[channel].append((fundamental, fundamental - 2 * (iip3 - level)))
+    return rows
+
+
+def test_two_tone_table_gives_the_worse_channel_in_either_order(tmp_path):
+    for iip3_i, iip3_q, channel in ((14.0, 15.5, "i"), (15.5, 14.0, "q")):
+        path = tmp_path / f"{channel}.csv"
+        model.write_two_tone_csv(path, (-12, -8, -4), two_tone_rows(iip3_i, iip3_q))
+        worst, found, slope = model.csv_intercept(model.read_two_tone_csv(path))
+        assert worst == pytest.approx(14.0, abs=1e-3)
+        assert found == channel
+        assert slope == pytest.approx(3.0, abs=1e-3)
+
+
+def test_collect_joins_one_level_runs_beside_the_model(tmp_path):
+    runs = []
+    for level in (-4, -12, -8):
+        run = tmp_path / f"run_{level}"
+        run.mkdir()
+        rows = two_tone_rows(14.5, 15.0, levels=(level,))
+        model.write_two_tone_csv(run / "two_tone.csv", (level,), rows)
+        runs.append(run)
+    model.write_two_tone_csv(tmp_path / "model.csv", (-22, -16), two_tone_rows(15.2, 15.3, levels=(-22, -16)))
+    text = model.collect(tmp_path / "out", tmp_path / "model.csv", runs)
+    assert "transistor_iip3_dbm = 14.50" in text
+    assert "model_iip3_dbm = 15.20" in text
+    levels = model.read_two_tone_csv(tmp_path / "out" / "transistor.csv")[:, 0]
+    assert list(levels) == [-12, -8, -4]
+    with pytest.raises(measure.MeasureError):
+        model.collect(tmp_path / "out", tmp_path / "model.csv", runs[:2])
+
+
+def test_two_tone_table_refuses_a_garbled_or_missing_file(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        model.read_two_tone_csv(CASES / "garbled_two_tone.csv")
+    with pytest.raises(measure.MeasureError):
+        model.read_two_tone_csv(tmp_path / "absent.csv")
