@@ -43,6 +43,9 @@ FLO = 24e9
 F1 = 24.24e9
 F2 = 24.28e9
 
+# harmonics of each gate swing that the model takes, with the suffix of their parameters
+GATE_HARMONICS = ((1, ""), (2, "2"), (3, "3"))
+
 
 def available_amplitude(dbm):
     """Open-circuit amplitude of a 50 ohm source that delivers dbm into a matched load."""
@@ -269,15 +272,15 @@ def gate_drive(folder):
     vgx = measure.mean(time, measure.column(table, "vgx"), start, stop)
     drive = {"vch": measure.mean(time, measure.column(table, "vch"), start, stop)}
     for channel in ("i", "q"):
-        plus = measure.phasor(time, measure.column(table, f"gate_{channel}p"), flo, start, stop)
-        minus = measure.phasor(time, measure.column(table, f"gate_{channel}n"), flo, start, stop)
         bias = np.mean([measure.mean(time, measure.column(table, f"gate_{channel}{side}"), start, stop)
                         for side in "pn"])
-        drive[channel] = {
-            "amp_p": abs(plus), "phase_p": math.degrees(np.angle(plus)),
-            "amp_n": abs(minus), "phase_n": math.degrees(np.angle(minus)),
-            "vgate_main": bias, "vgate_extra": bias - vgm + vgx,
-        }
+        drive[channel] = {"vgate_main": bias, "vgate_extra": bias - vgm + vgx}
+        for side in "pn":
+            gate = measure.column(table, f"gate_{channel}{side}")
+            for order, suffix in GATE_HARMONICS:
+                value = measure.phasor(time, gate, order * flo, start, stop)
+                drive[channel][f"amp{suffix}_{side}"] = abs(value)
+                drive[channel][f"phase{suffix}_{side}"] = math.degrees(np.angle(value))
     return drive
 
 
@@ -291,18 +294,21 @@ def switch_curve(folder):
 
 
 def node_capacitances(folder):
+    """Capacitance per ring from rf node to ground, from if node to ground and across the rf pair."""
     params = measure.read_params(folder / "caps_params.txt")
     omega = 2 * math.pi * params["fmeasure"]
     rf = [value for name, value in params.items() if name.startswith("rf_")]
     if_ = [value for name, value in params.items() if name.startswith("if_")]
-    if len(rf) < 8 or len(rf) != len(if_):
+    bridge = [value for name, value in params.items() if name.startswith("bridge_")]
+    if len(rf) < 8 or len(rf) != len(if_) or len(rf) != len(bridge):
         raise MeasureError("the capacitance run holds too few gate phases")
-    # both rings hang on rfp, one ring on ifip
-    c_rf = float(np.mean(rf)) / omega / 2
+    # both rings hang on rfp, one ring on ifip, and what rfp draws with rfn held includes the bridge
+    c_bridge = float(np.mean(bridge)) / omega / 2
+    c_rf = float(np.mean(rf)) / omega / 2 - c_bridge
     c_if = float(np.mean(if_)) / omega
-    if c_rf <= 0 or c_if <= 0:
-        raise MeasureError(f"node capacitance not positive (rf {c_rf:g} F, if {c_if:g} F)")
-    return c_rf, c_if
+    if c_rf <= 0 or c_if <= 0 or c_bridge < 0:
+        raise MeasureError(f"node capacitance not positive (rf {c_rf:g} F, if {c_if:g} F, bridge {c_bridge:g} F)")
+    return c_rf, c_if, c_bridge
 
 
 def single_tone_gains(folder, prefix, frf, flo, start):
@@ -318,11 +324,11 @@ def single_tone_gains(folder, prefix, frf, flo, start):
 
 def ring_parameters(drive, curve, caps, cubic):
     beta, vth, knee, theta, alpha = curve
-    c_rf, c_if = caps
+    c_rf, c_if, c_bridge = caps
     cards = {}
     for channel in ("i", "q"):
         values = dict(drive[channel], flo=FLO, vch=drive["vch"], beta=beta, vth=vth, knee=knee, theta=theta, alpha=alpha,
-                      c_rf=c_rf, c_if=c_if, g3=cubic[channel].real, c3=cubic[channel].imag / (2 * math.pi * (F1 - FLO)))
+                      c_rf=c_rf, c_if=c_if, c_bridge=c_bridge, g3=cubic[channel].real, c3=cubic[channel].imag / (2 * math.pi * (F1 - FLO)))
         cards[channel] = " ".join(f"{key}={value:.9g}" for key, value in values.items())
     return cards
 
@@ -421,6 +427,10 @@ def main():
                 report.append(f"{label} {channel} gates: {d['amp_p']:.4f} V at {d['phase_p']:.2f} deg,"
                               f" {d['amp_n']:.4f} V at {d['phase_n']:.2f} deg, main {d['vgate_main']:.4f} V,"
                               f" extra {d['vgate_extra']:.4f} V")
+                report.append(f"{label} {channel} gate harmonics: "
+                              + ", ".join(f"{side} {order} {d[f'amp{suffix}_{side}']:.4f} V at"
+                                          f" {d[f'phase{suffix}_{side}']:.1f} deg"
+                                          for side in "pn" for order, suffix in GATE_HARMONICS[1:]))
 
         vch = drives["high_linearity"]["vch"]
         runner.run("curve", "curve.sp", params={"vch": f"{vch:.6g}"}, transistors=False)
@@ -439,7 +449,7 @@ def main():
                 transistors=False)
             caps = node_capacitances(folder)
             report.append(f"{label} node capacitance per ring over the lo cycle: rf {caps[0] * 1e15:.2f} fF,"
-                          f" if {caps[1] * 1e15:.2f} fF")
+                          f" if {caps[1] * 1e15:.2f} fF, across the rf pair {caps[2] * 1e15:.2f} fF")
 
             levels = " ".join(str(level) for level in SWEEP_DBM[label])
             runner.run(f"sweep_{label}", "sweep.sp", {"LEVELS": levels}, params=settings)

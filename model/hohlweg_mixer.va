@@ -14,6 +14,14 @@ module hohlweg_ring(rfp, rfn, ifp, ifn);
     parameter real phase_p = 0.0;
     parameter real amp_n = 0.4 from [0:inf);
     parameter real phase_n = 180.0;
+    parameter real amp2_p = 0.0 from [0:inf);
+    parameter real phase2_p = 0.0;
+    parameter real amp2_n = 0.0 from [0:inf);
+    parameter real phase2_n = 0.0;
+    parameter real amp3_p = 0.0 from [0:inf);
+    parameter real phase3_p = 0.0;
+    parameter real amp3_n = 0.0 from [0:inf);
+    parameter real phase3_n = 0.0;
     parameter real vgate_main = 0.8;
     parameter real vgate_extra = 0.8;
     parameter real vch = 0.3;
@@ -27,6 +35,7 @@ module hohlweg_ring(rfp, rfn, ifp, ifn);
 
     // node capacitances
     parameter real c_rf = 0.0 from [0:inf);
+    parameter real c_bridge = 0.0 from [0:inf);
     parameter real c_if = 0.0 from [0:inf);
 
     // third-order term across the if pair, in phase and in quadrature, driven by the if band alone
@@ -34,7 +43,7 @@ module hohlweg_ring(rfp, rfn, ifp, ifn);
     parameter real c3 = 0.0;
     parameter real f_baseband = 4e9 from (0:inf);
 
-    real gate_p, gate_n, g_p, g_n, v_if;
+    real gate_p, gate_n, g_p, g_n, v_if, angle;
 
     analog function real conductance;
         input vgs, beta, vth, knee, theta, alpha;
@@ -50,8 +59,12 @@ module hohlweg_ring(rfp, rfn, ifp, ifn);
     endfunction
 
     analog begin
-        gate_p = amp_p * cos(2 * `M_PI * flo * $abstime + phase_p * `M_PI / 180);
-        gate_n = amp_n * cos(2 * `M_PI * flo * $abstime + phase_n * `M_PI / 180);
+        // the second and third harmonics of the lo lines move the peak of each gate swing, so they are kept
+        angle = 2 * `M_PI * flo * $abstime;
+        gate_p = amp_p * cos(angle + phase_p * `M_PI / 180) + amp2_p * cos(2 * angle + phase2_p * `M_PI / 180)
+            + amp3_p * cos(3 * angle + phase3_p * `M_PI / 180);
+        gate_n = amp_n * cos(angle + phase_n * `M_PI / 180) + amp2_n * cos(2 * angle + phase2_n * `M_PI / 180)
+            + amp3_n * cos(3 * angle + phase3_n * `M_PI / 180);
 
         // main and extra device of each switch share the lo through their own coupling caps
         g_p = conductance(vgate_main + gate_p - vch, beta, vth, knee, theta, alpha)
@@ -64,6 +77,7 @@ module hohlweg_ring(rfp, rfn, ifp, ifn);
         I(rfp, ifn) <+ g_n * V(rfp, ifn);
         I(rfn, ifp) <+ g_n * V(rfn, ifp);
 
+        I(rfp, rfn) <+ c_bridge * ddt(V(rfp, rfn));
         I(rfp) <+ c_rf * ddt(V(rfp));
         I(rfn) <+ c_rf * ddt(V(rfn));
         I(ifp) <+ c_if * ddt(V(ifp));

@@ -180,3 +180,81 @@ def test_two_tone_products_refuse_a_window_of_broken_periods():
     time = np.linspace(0, 20e-9, 100001)
     with pytest.raises(measure.MeasureError):
         model.two_tone_products(time, two_tone_wave(time, 0.1, 1e-4, 1e-4), 24e9, 24.24e9, 24.28e9, 1e-9, 19e-9)
+
+
+# gate drive and node capacitances
+
+def write_columns(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def gate_wave(time, bias, harmonics):
+    wave = np.full_like(time, bias)
+    for order, (amplitude, degrees) in harmonics.items():
+        wave += amplitude * np.cos(2 * math.pi * order * 24e9 * time + math.radians(degrees))
+    return wave
+
+
+def test_gate_drive_recovers_the_harmonics_of_each_gate(tmp_path):
+    time = np.linspace(0, 2.1e-9, 60001)
+    plus = {1: (0.345, 112.7), 2: (0.0425, 38.1), 3: (0.0072, 53.8)}
+    minus = {1: (0.344, -67.5), 2: (0.0415, 37.7), 3: (0.0071, -125.9)}
+    columns = {"time": time, "vgm": np.full_like(time, 0.80), "vgx": np.full_like(time, 0.78),
+               "vch": np.full_like(time, 0.293)}
+    for channel in ("i", "q"):
+        columns[f"gate_{channel}p"] = gate_wave(time, 0.805, plus)
+        columns[f"gate_{channel}n"] = gate_wave(time, 0.803, minus)
+    write_columns(tmp_path / "gates.txt", columns)
+    (tmp_path / "gates_params.txt").write_text("flo 24e9\ntstart 1e-9\nperiods 24\n")
+    drive = model.gate_drive(tmp_path)
+    found = drive["i"]
+    assert found["amp2_p"] == pytest.approx(0.0425, abs=1e-5)
+    assert found["phase2_p"] == pytest.approx(38.1, abs=0.1)
+    assert found["amp3_n"] == pytest.approx(0.0071, abs=1e-5)
+    assert found["phase3_n"] == pytest.approx(-125.9, abs=0.2)
+    assert found["amp_p"] == pytest.approx(0.345, abs=1e-5)
+    assert found["vgate_main"] == pytest.approx(0.804, abs=1e-5)
+    assert found["vgate_extra"] == pytest.approx(0.784, abs=1e-5)
+
+
+def test_gate_drive_without_a_gate_column_fails(tmp_path):
+    time = np.linspace(0, 2.1e-9, 6001)
+    columns = {"time": time, "vgm": time * 0 + 0.8, "vgx": time * 0 + 0.8, "vch": time * 0 + 0.3,
+               "gate_ip": time * 0 + 0.8, "gate_in": time * 0 + 0.8, "gate_qp": time * 0 + 0.8}
+    write_columns(tmp_path / "gates.txt", columns)
+    (tmp_path / "gates_params.txt").write_text("flo 24e9\ntstart 1e-9\nperiods 24\n")
+    with pytest.raises(measure.MeasureError):
+        model.gate_drive(tmp_path)
+
+
+def test_node_capacitances_split_off_the_bridge(tmp_path):
+    omega = 2 * math.pi * 24e9
+    lines = ["fmeasure 24e9"]
+    for angle in range(0, 360, 30):
+        swing = 10e-15 * math.cos(math.radians(2 * angle))
+        # both rings on rfp give 140 fF to ground and 13 fF across the pair, and ifip has 77 fF
+        lines += [f"rf_{angle} {omega * (140e-15 + 13e-15 + swing)!r}", f"if_{angle} {omega * 77e-15!r}",
+                  f"bridge_{angle} {omega * 13e-15!r}"]
+    (tmp_path / "caps_params.txt").write_text("\n".join(lines) + "\n")
+    c_rf, c_if, c_bridge = model.node_capacitances(tmp_path)
+    assert c_rf == pytest.approx(70e-15, rel=1e-6)
+    assert c_if == pytest.approx(77e-15, rel=1e-6)
+    assert c_bridge == pytest.approx(6.5e-15, rel=1e-6)
+
+
+def test_node_capacitances_without_the_bridge_fail():
+    with pytest.raises(measure.MeasureError):
+        model.node_capacitances(CASES / "caps_without_bridge")
+
+
+def test_node_capacitances_refuse_a_negative_bridge(tmp_path):
+    lines = ["fmeasure 24e9"] + [line for angle in range(0, 360, 30)
+                                 for line in (f"rf_{angle} 0.023", f"if_{angle} 0.0115", f"bridge_{angle} -0.002")]
+    (tmp_path / "caps_params.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError):
+        model.node_capacitances(tmp_path)
