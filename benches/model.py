@@ -129,6 +129,43 @@ def fit_conductance(gate, conductance, vch):
     return best
 
 
+def conductance(vgs, beta, vth, knee, theta, alpha):
+    """Conductance of one device, as in the Verilog-A model."""
+    x = (np.asarray(vgs, dtype=float) - vth) / knee
+    overdrive = knee * np.where(x > 40, x, np.log1p(np.exp(np.minimum(x, 40))))
+    return beta * overdrive**alpha / (1 + theta * overdrive**alpha)
+
+
+def fit_cross(main, extra, capacitance):
+    """Fits c = c_off + c_cross (main / (main + g_cross) + extra / (extra + g_cross)) / 2.
+
+    main and extra are the conductances of the two devices of a switch at each point and capacitance its
+    rf to if capacitance there. Searches g_cross on a log grid and solves c_off and c_cross by least squares.
+    Returns c_off, c_cross, g_cross and the rms error relative to the range of the capacitance.
+    """
+    main = np.asarray(main, dtype=float)
+    extra = np.asarray(extra, dtype=float)
+    capacitance = np.asarray(capacitance, dtype=float)
+    if main.size < 6 or main.shape != extra.shape or main.shape != capacitance.shape:
+        raise MeasureError("the cross capacitance needs at least six points, each with both conductances")
+    if not (np.all(np.isfinite(main)) and np.all(np.isfinite(extra)) and np.all(np.isfinite(capacitance))):
+        raise MeasureError("the cross capacitance holds a value that is not finite")
+    if np.any(main < 0) or np.any(extra < 0) or np.max(main + extra) <= 0:
+        raise MeasureError("the switch never conducts at the cross capacitance points")
+    spread = np.ptp(capacitance)
+    if spread <= 0:
+        raise MeasureError("the cross capacitance does not move with the gate")
+    best = None
+    for g_cross in np.logspace(-6, -1, 501):
+        state = (main / (main + g_cross) + extra / (extra + g_cross)) / 2
+        basis = np.stack([np.ones_like(state), state], axis=1)
+        solution, *_ = np.linalg.lstsq(basis, capacitance, rcond=None)
+        error = float(np.sqrt(np.mean((basis @ solution - capacitance) ** 2)))
+        if best is None or error < best[-1]:
+            best = (float(solution[0]), float(solution[1]), float(g_cross), error)
+    return best[0], best[1], best[2], best[3] / spread
+
+
 def intercept_dbm(level_dbm, fundamental_db, im3_db):
     """Input intercept of lines of slope 1 and 3 through the fundamental and third-order points.
 
@@ -293,8 +330,14 @@ def switch_curve(folder):
     return gate, per_device, params["vch"]
 
 
-def node_capacitances(folder):
-    """Capacitance per ring from rf node to ground, from if node to ground and across the rf pair."""
+def node_capacitances(folder, curve=None, gates=None):
+    """Capacitance per ring from rf node to ground, from if node to ground and across the rf pair.
+
+    With the switch curve and the gate voltages of the run (vgate_main, vgate_extra, amplitude, vch), the part
+    of each switch's rf to if capacitance that follows its gate is fitted as well, and its mean over the lo
+    cycle is moved from the node capacitances to the switches. Returns c_rf, c_if, c_bridge, c_cross, g_cross
+    and the relative misfit of the cross capacitance.
+    """
     params = measure.read_params(folder / "caps_params.txt")
     omega = 2 * math.pi * params["fmeasure"]
     rf = [value for name, value in params.items() if name.startswith("rf_")]
@@ -306,9 +349,25 @@ def node_capacitances(folder):
     c_bridge = float(np.mean(bridge)) / omega / 2
     c_rf = float(np.mean(rf)) / omega / 2 - c_bridge
     c_if = float(np.mean(if_)) / omega
+    c_cross, g_cross, misfit = 0.0, 1e-3, 0.0
+    if curve is not None:
+        cross = {int(name.split("_")[1]): value for name, value in params.items() if name.startswith("cross_")}
+        if len(cross) != len(rf):
+            raise MeasureError("the capacitance run holds no rf to if current at some gate phases")
+        angles = np.radians(sorted(cross))
+        shift = gates["amplitude"] * np.cos(angles) - gates["vch"]
+        main = conductance(gates["vgate_main"] + shift, *curve)
+        extra = conductance(gates["vgate_extra"] + shift, *curve)
+        _, c_cross, g_cross, misfit = fit_cross(main, extra, [cross[key] / omega for key in sorted(cross)])
+        if misfit > 0.1:
+            raise MeasureError(f"the rf to if capacitance does not follow the switch ({100 * misfit:.1f} % of its range)")
+        # each rf and if node of a ring meets two switches
+        moved = 2 * c_cross * float(np.mean((main / (main + g_cross) + extra / (extra + g_cross)) / 2))
+        c_rf -= moved
+        c_if -= moved
     if c_rf <= 0 or c_if <= 0 or c_bridge < 0:
         raise MeasureError(f"node capacitance not positive (rf {c_rf:g} F, if {c_if:g} F, bridge {c_bridge:g} F)")
-    return c_rf, c_if, c_bridge
+    return c_rf, c_if, c_bridge, c_cross, g_cross, misfit
 
 
 def single_tone_gains(folder, prefix, frf, flo, start):
@@ -324,11 +383,12 @@ def single_tone_gains(folder, prefix, frf, flo, start):
 
 def ring_parameters(drive, curve, caps, cubic):
     beta, vth, knee, theta, alpha = curve
-    c_rf, c_if, c_bridge = caps
+    c_rf, c_if, c_bridge, c_cross, g_cross, _ = caps
     cards = {}
     for channel in ("i", "q"):
         values = dict(drive[channel], flo=FLO, vch=drive["vch"], beta=beta, vth=vth, knee=knee, theta=theta, alpha=alpha,
-                      c_rf=c_rf, c_if=c_if, c_bridge=c_bridge, g3=cubic[channel].real, c3=cubic[channel].imag / (2 * math.pi * (F1 - FLO)))
+                      c_rf=c_rf, c_if=c_if, c_bridge=c_bridge, c_cross=c_cross, g_cross=g_cross,
+                      g3=cubic[channel].real, c3=cubic[channel].imag / (2 * math.pi * (F1 - FLO)))
         cards[channel] = " ".join(f"{key}={value:.9g}" for key, value in values.items())
     return cards
 
@@ -443,13 +503,15 @@ def main():
         for label, settings in RANGES.items():
             drive = drives[label]
             swing = np.mean([drive[channel][side] for channel in ("i", "q") for side in ("amp_p", "amp_n")])
-            runner.run(f"caps_{label}", "caps.sp", params={
-                "vch": f"{drive['vch']:.6g}", "amplitude": f"{swing:.6g}",
-                "vgate_main": f"{drive['i']['vgate_main']:.6g}", "vgate_extra": f"{drive['i']['vgate_extra']:.6g}"},
-                transistors=False)
-            caps = node_capacitances(folder)
+            gates = {"vch": drive["vch"], "amplitude": swing, "vgate_main": drive["i"]["vgate_main"],
+                     "vgate_extra": drive["i"]["vgate_extra"]}
+            runner.run(f"caps_{label}", "caps.sp", params={key: f"{value:.6g}" for key, value in gates.items()},
+                       transistors=False)
+            caps = node_capacitances(folder, curve, gates)
             report.append(f"{label} node capacitance per ring over the lo cycle: rf {caps[0] * 1e15:.2f} fF,"
                           f" if {caps[1] * 1e15:.2f} fF, across the rf pair {caps[2] * 1e15:.2f} fF")
+            report.append(f"{label} rf to if capacitance of a switch that follows its gate: {caps[3] * 1e15:.3f} fF,"
+                          f" half at {caps[4] * 1e3:.4g} mS per device, rms error {100 * caps[5]:.1f} % of its range")
 
             levels = " ".join(str(level) for level in SWEEP_DBM[label])
             runner.run(f"sweep_{label}", "sweep.sp", {"LEVELS": levels}, params=settings)

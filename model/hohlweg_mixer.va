@@ -38,12 +38,16 @@ module hohlweg_ring(rfp, rfn, ifp, ifn);
     parameter real c_bridge = 0.0 from [0:inf);
     parameter real c_if = 0.0 from [0:inf);
 
+    // part of the rf to if capacitance of each switch that follows its own conductance g, as c_cross g / (g + g_cross)
+    parameter real c_cross = 0.0;
+    parameter real g_cross = 1e-3 from (0:inf);
+
     // third-order term across the if pair, in phase and in quadrature, driven by the if band alone
     parameter real g3 = 0.0;
     parameter real c3 = 0.0;
     parameter real f_baseband = 4e9 from (0:inf);
 
-    real gate_p, gate_n, g_p, g_n, v_if, angle;
+    real gate_p, gate_n, main_p, extra_p, main_n, extra_n, g_p, g_n, cross_p, cross_n, v_if, angle;
 
     analog function real conductance;
         input vgs, beta, vth, knee, theta, alpha;
@@ -67,15 +71,25 @@ module hohlweg_ring(rfp, rfn, ifp, ifn);
             + amp3_n * cos(3 * angle + phase3_n * `M_PI / 180);
 
         // main and extra device of each switch share the lo through their own coupling caps
-        g_p = conductance(vgate_main + gate_p - vch, beta, vth, knee, theta, alpha)
-            + conductance(vgate_extra + gate_p - vch, beta, vth, knee, theta, alpha);
-        g_n = conductance(vgate_main + gate_n - vch, beta, vth, knee, theta, alpha)
-            + conductance(vgate_extra + gate_n - vch, beta, vth, knee, theta, alpha);
+        main_p = conductance(vgate_main + gate_p - vch, beta, vth, knee, theta, alpha);
+        extra_p = conductance(vgate_extra + gate_p - vch, beta, vth, knee, theta, alpha);
+        main_n = conductance(vgate_main + gate_n - vch, beta, vth, knee, theta, alpha);
+        extra_n = conductance(vgate_extra + gate_n - vch, beta, vth, knee, theta, alpha);
+        g_p = main_p + extra_p;
+        g_n = main_n + extra_n;
+        cross_p = c_cross * (main_p / (main_p + g_cross) + extra_p / (extra_p + g_cross)) / 2;
+        cross_n = c_cross * (main_n / (main_n + g_cross) + extra_n / (extra_n + g_cross)) / 2;
 
         I(rfp, ifp) <+ g_p * V(rfp, ifp);
         I(rfn, ifn) <+ g_p * V(rfn, ifn);
         I(rfp, ifn) <+ g_n * V(rfp, ifn);
         I(rfn, ifp) <+ g_n * V(rfn, ifp);
+
+        // the channel charge moves with the gate, so this capacitance converts between the rf and if pairs
+        I(rfp, ifp) <+ ddt(cross_p * V(rfp, ifp));
+        I(rfn, ifn) <+ ddt(cross_p * V(rfn, ifn));
+        I(rfp, ifn) <+ ddt(cross_n * V(rfp, ifn));
+        I(rfn, ifp) <+ ddt(cross_n * V(rfn, ifp));
 
         I(rfp, rfn) <+ c_bridge * ddt(V(rfp, rfn));
         I(rfp) <+ c_rf * ddt(V(rfp));

@@ -241,7 +241,8 @@ def test_node_capacitances_split_off_the_bridge(tmp_path):
         lines += [f"rf_{angle} {omega * (140e-15 + 13e-15 + swing)!r}", f"if_{angle} {omega * 77e-15!r}",
                   f"bridge_{angle} {omega * 13e-15!r}"]
     (tmp_path / "caps_params.txt").write_text("\n".join(lines) + "\n")
-    c_rf, c_if, c_bridge = model.node_capacitances(tmp_path)
+    c_rf, c_if, c_bridge, c_cross, _, _ = model.node_capacitances(tmp_path)
+    assert c_cross == 0
     assert c_rf == pytest.approx(70e-15, rel=1e-6)
     assert c_if == pytest.approx(77e-15, rel=1e-6)
     assert c_bridge == pytest.approx(6.5e-15, rel=1e-6)
@@ -258,3 +259,64 @@ def test_node_capacitances_refuse_a_negative_bridge(tmp_path):
     (tmp_path / "caps_params.txt").write_text("\n".join(lines) + "\n")
     with pytest.raises(measure.MeasureError):
         model.node_capacitances(tmp_path)
+
+
+CURVE = (0.0686, 0.425, 0.052, 1.417, 1.9)
+GATES = {"vgate_main": 0.8037, "vgate_extra": 0.8037, "amplitude": 0.3458, "vch": 0.2931}
+
+
+def cross_case(folder, c_off, c_cross, g_cross, angles=range(0, 360, 30)):
+    omega = 2 * math.pi * 24e9
+    lines = ["fmeasure 24e9"]
+    for angle in angles:
+        vgs = GATES["vgate_main"] + GATES["amplitude"] * math.cos(math.radians(angle)) - GATES["vch"]
+        g = float(model.conductance(vgs, *CURVE))
+        cross = c_off + c_cross * g / (g + g_cross)
+        lines += [f"rf_{angle} {omega * 160e-15!r}", f"if_{angle} {omega * 77e-15!r}",
+                  f"bridge_{angle} {omega * 13e-15!r}", f"cross_{angle} {omega * cross!r}"]
+    (folder / "caps_params.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_cross_capacitance_fit_recovers_a_known_switch(tmp_path):
+    cross_case(tmp_path, 5.5e-15, -1.8e-15, 0.9e-3)
+    c_rf, c_if, c_bridge, c_cross, g_cross, misfit = model.node_capacitances(tmp_path, CURVE, GATES)
+    assert c_cross == pytest.approx(-1.8e-15, rel=0.01)
+    assert g_cross == pytest.approx(0.9e-3, rel=0.03)
+    assert misfit < 0.01
+    # each node hands the mean switch part of its two switches over to them
+    vgs = GATES["vgate_main"] + GATES["amplitude"] * np.cos(np.radians(np.arange(0, 360, 30))) - GATES["vch"]
+    g = model.conductance(vgs, *CURVE)
+    moved = 2 * -1.8e-15 * np.mean(g / (g + 0.9e-3))
+    assert c_bridge == pytest.approx(6.5e-15, rel=1e-6)
+    assert c_rf == pytest.approx(80e-15 - 6.5e-15 - moved, rel=1e-3)
+    assert c_if == pytest.approx(77e-15 - moved, rel=1e-3)
+
+
+def test_cross_capacitance_fit_keeps_the_sign():
+    g = model.conductance(np.linspace(0.1, 0.9, 12), *CURVE)
+    state = g / (g + 1e-3)
+    for c_cross in (-2e-15, 2e-15):
+        found = model.fit_cross(g, g, 1e-15 + c_cross * state)
+        assert found[1] == pytest.approx(c_cross, rel=0.01)
+
+
+def test_cross_capacitance_that_ignores_the_gate_fails(tmp_path):
+    cross_case(tmp_path, 5.5e-15, 0.0, 0.9e-3)
+    with pytest.raises(measure.MeasureError):
+        model.node_capacitances(tmp_path, CURVE, GATES)
+
+
+def test_cross_capacitance_with_missing_phases_fails(tmp_path):
+    cross_case(tmp_path, 5.5e-15, -1.8e-15, 0.9e-3)
+    text = (tmp_path / "caps_params.txt").read_text().splitlines()
+    (tmp_path / "caps_params.txt").write_text("\n".join(line for line in text if not line.startswith("cross_90")) + "\n")
+    with pytest.raises(measure.MeasureError):
+        model.node_capacitances(tmp_path, CURVE, GATES)
+
+
+def test_cross_capacitance_refuses_garbled_input():
+    g = model.conductance(np.linspace(0.1, 0.9, 12), *CURVE)
+    with pytest.raises(measure.MeasureError):
+        model.fit_cross(g[:4], g[:4], np.ones(4) * 1e-15)
+    with pytest.raises(measure.MeasureError):
+        model.fit_cross(g, g, np.where(np.arange(12) == 3, np.nan, 1e-15 * g / (g + 1e-3)))

@@ -19,7 +19,8 @@ vgm vgm 0 {vgate_main+amplitude*cos(angle*3.14159265358979/180)}
 vgx vgx 0 {vgate_extra+amplitude*cos(angle*3.14159265358979/180)}
 
 * one node driven at a time, every other node held at ac ground
-* the current into the held rfn is recorded too, because a capacitance across the rf pair counts twice in differential drive
+* the currents into the held rfn and if plus nodes are recorded too, because a capacitance across the rf pair counts
+* twice in differential drive and the rf to if capacitance of a switch moves with its gate
 vrfp rfp 0 dc {vch} ac {ac_rf}
 vrfn rfn 0 {vch}
 vifip ifip 0 dc {vch} ac {ac_if}
@@ -42,6 +43,8 @@ foreach angle 0 30 60 90 120 150 180 210 240 270 300 330
   echo "rf_$angle $&susceptance" >> caps_params.txt
   let susceptance = imag(i(vrfn))
   echo "bridge_$angle $&susceptance" >> caps_params.txt
+  let susceptance = (imag(i(vifip)) + imag(i(vifqp))) / 2
+  echo "cross_$angle $&susceptance" >> caps_params.txt
   destroy
   alterparam ac_rf = 0
   alterparam ac_if = 1
