@@ -7,7 +7,10 @@ hohlweg-mixer conversion: gain, i/q imbalance, if quadrature and power
 .csparam flo={flo}
 .csparam frf={frf}
 .csparam tstart={tstart}
-.options reltol=1e-4 method=gear
+* the step is capped just under the size that truncation-error control settles at for this lo drive,
+* because a larger step is mostly rejected after its newton solve. trtol=10 lets that size grow by a fifth.
+.param tmax={lo_dbm > 3 ? 0.75p : 0.9p}
+.options reltol=1e-4 method=gear trtol=10
 
 .include ../cells/hohlweg_mixer.spice
 
@@ -32,7 +35,7 @@ rifq ifqp ifqn 2k
 cifqp ifqp 0 200f
 cifqn ifqn 0 200f
 
-.tran 0.5p {tstop} 0 1p
+.tran 0.5p {tstop} 0 {tmax}
 
 .control
 set num_threads=1

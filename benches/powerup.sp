@@ -2,7 +2,10 @@ hohlweg-mixer power-up with the lo on: collector-emitter stress while vdd and ib
 .param hl=1 lo_dbm=6 flo=24e9 rsource=50
 .param tramp=2n tstop=30n
 .param vlo={sqrt(8*rsource*1e-3*pwr(10,lo_dbm/10))}
-.options reltol=1e-4 method=gear
+* the step is capped just under the size that truncation-error control settles at for this lo drive,
+* because a larger step is mostly rejected after its newton solve. trtol=10 lets that size grow by a fifth.
+.param tmax={lo_dbm > 3 ? 0.65p : 1.1p}
+.options reltol=1e-4 method=gear trtol=10
 
 .include ../cells/hohlweg_mixer.spice
 
@@ -26,7 +29,7 @@ rifq ifqp ifqn 2k
 cifqp ifqp 0 200f
 cifqn ifqn 0 200f
 
-.tran 1p {tstop} 0 2p
+.tran 1p {tstop} 0 {tmax}
 
 .control
 set num_threads=1

@@ -8,7 +8,10 @@ hohlweg-mixer lo quadrature at the switch gates, lo-to-rf isolation and buffer s
 .csparam periods={periods}
 .csparam lo_dbm={lo_dbm}
 .csparam rsource={rsource}
-.options reltol=1e-4 method=gear
+* the step is capped just under the size that truncation-error control settles at for this lo drive,
+* because a larger step is mostly rejected after its newton solve. trtol=10 lets that size grow by a fifth.
+.param tmax={lo_dbm > 3 ? 0.65p : 0.9p}
+.options reltol=1e-4 method=gear trtol=10
 
 .include ../cells/hohlweg_mixer.spice
 
@@ -32,7 +35,7 @@ rifq ifqp ifqn 2k
 cifqp ifqp 0 200f
 cifqn ifqn 0 200f
 
-.tran 0.5p {tstop} 0 1p
+.tran 0.5p {tstop} 0 {tmax}
 
 .control
 set num_threads=1
