@@ -6,9 +6,11 @@ hohlweg-mixer range change with the lo running: gate-bias settling and collector
 .csparam tsecond={tsecond}
 .csparam tstop={tstop}
 * the step is capped just under the size that truncation-error control settles at for this lo drive,
-* because a larger step is mostly rejected after its newton solve. trtol=10 lets that size grow by a fifth.
-.param tmax={lo_dbm > 3 ? 0.65p : 1.1p}
-.options reltol=1e-4 method=gear trtol=10
+* because a larger step is mostly rejected after its newton solve. trtol=14 is looser than in the
+* quadrature and conversion benches, since the peak voltages judged here moved by under 1 mV with it
+* and the settling times by under 0.01 ns.
+.param tmax={lo_dbm > 3 ? 0.75p : 1.1p}
+.options reltol=1e-4 method=gear trtol=14
 
 .include ../cells/hohlweg_mixer.spice
 

@@ -7,9 +7,11 @@ hohlweg-mixer tail loop settling after a 5 % step of ibias with the lo running
 .csparam tstep={tstep}
 .csparam band={band}
 * the step is capped just under the size that truncation-error control settles at for this lo drive,
-* because a larger step is mostly rejected after its newton solve. trtol=10 lets that size grow by a fifth.
-.param tmax={lo_dbm > 3 ? 0.65p : 0.9p}
-.options reltol=1e-4 method=gear trtol=10
+* because a larger step is mostly rejected after its newton solve. trtol=14 is looser than in the
+* quadrature and conversion benches, since the peak voltages judged here moved by under 1 mV with it
+* and the settling times by under 0.01 ns.
+.param tmax={lo_dbm > 3 ? 0.75p : 0.9p}
+.options reltol=1e-4 method=gear trtol=14
 
 .include ../cells/hohlweg_mixer.spice
 
