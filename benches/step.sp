@@ -8,8 +8,7 @@ hohlweg-mixer tail loop settling after a 5 % step of ibias with the lo running
 .csparam band={band}
 * the step is capped just under the size that truncation-error control settles at for this lo drive,
 * because a larger step is mostly rejected after its newton solve. trtol=14 is looser than in the
-* quadrature and conversion benches, since the peak voltages judged here moved by under 1 mV with it
-* and the settling times by under 0.01 ns.
+* quadrature and conversion benches, since the settling time judged here did not move with it.
 .param tmax={lo_dbm > 3 ? 0.75p : 0.9p}
 .options reltol=1e-4 method=gear trtol=14
 
