@@ -7,7 +7,9 @@ hohlweg-mixer model block run: single-tone compression sweep on transistors
 .csparam flo={flo}
 .csparam frf={frf}
 .csparam tstart={tstart}
-.options reltol=1e-4 method=gear
+* step cap and trtol as in the conversion and quadrature benches, which hold the same circuit and drive
+.param tmax={lo_dbm > 3 ? 0.75p : 0.9p}
+.options reltol=1e-4 method=gear trtol=10
 
 xdut rf lo ifip ifin ifqp ifqn ibias hl vdd 0 hohlweg_mixer
 
@@ -27,7 +29,7 @@ rifq ifqp ifqn 2k
 cifqp ifqp 0 200f
 cifqn ifqn 0 200f
 
-.tran 0.5p {tstop} 0 1p
+.tran 0.5p {tstop} 0 {tmax}
 
 .control
 set num_threads=1
