@@ -93,7 +93,7 @@ extracted from its layout and nominal devices.
      - -2.07
 
 The figures come from the nominal quadrature runs of `signoff sim
-signoff/mixer.toml quadrature --corner C` on this commit, at each corner's own
+signoff/mixer.toml quadrature --corner C` on commit aecb716, at each corner's own
 supply and temperature.
 
 The peak forward Vbc of the conducting device reaches 0.55 to 0.60 V in high
@@ -236,7 +236,7 @@ Crossings
 nominal, in both ranges at three corners that the specification's ranges
 allow beside the sign-off corners.
 
-.. list-table:: Crossing corners, nominal, `make crossings` on this commit
+.. list-table:: Crossing corners, nominal, `make crossings` on commit aecb716
    :header-rows: 1
 
    * - corner
@@ -328,14 +328,15 @@ Linearity guard
 
 The input 1 dB compression point of the conversion (high linearity, +6 dBm
 LO, RF swept from -20 to +8 dBm, `signoff sim design/blocks.toml compression
---corner C`) guards IIP3 until the model exists.
+--corner C`) guarded IIP3 until the model existed, and still shows the
+compression of the whole circuit.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - before the changes for balance (core as a schematic)
-     - this commit (core extracted)
+     - commit aecb716 (core extracted)
    * - tt
      - +3.31 dBm
      - +4.38 dBm
@@ -346,15 +347,180 @@ LO, RF swept from -20 to +8 dBm, `signoff sim design/blocks.toml compression
 The compression point rose by about 1.1 dB at both corners, mostly because the
 extracted RF buses lower the balun ratio from 0.83 to 0.74, which trades
 conversion gain (-5.92 against -5.16 dB at tt) for linearity. The small-signal
-gain of the sweep is -5.92 dB at tt and -5.32 dB at slow_hot on this commit.
+gain of the sweep is -5.92 dB at tt and -5.32 dB at slow_hot on commit aecb716.
+
+Model
+-----
+
+model/hohlweg_mixer.va holds one double-balanced ring. Each of its four
+switches is a conductance between an RF and an IF node that follows the
+voltage of its gates through the on-resistance curve of one device, with the
+main and the extra device of a switch each on its own bias. The gate voltage
+is V_bias plus the first three harmonics of the LO at that gate. Every RF and
+IF node carries its capacitance to ground, a capacitance joins the RF pair,
+and each switch carries the part of its RF to IF capacitance that follows its
+conductance, c_cross g / (g + g_cross). The third-order term is a current
+across the IF pair, g3 v^3 + d(c3 v^3)/dt, driven by a first-order low-pass
+copy of the IF voltage (4 GHz), so that the ripple at the LO rate on the IF
+nodes stays out of it. The model deck (benches/model/ring.sp) wraps the
+rf_balun netlist, the estimated RF wire loads, a source at the measured vch
+on the centre tap, both rings and the IF loads, so the balun ratio and the
+source impedance that the IF capacitors see are results of the model.
+
+The command of bench model (benches/model.py) takes every parameter from
+block runs at the corner it runs, through the header and netlists that
+signoff gives it, with the core extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - block run
+     - deck
+     - gives
+   * - gate drive
+     - benches/model/gates.sp, the whole mixer with the RF source terminated,
+       24 LO periods from 1 ns, each range
+     - the first three harmonics of the labelled gates gi1m, gi3m, gq1m and
+       gq3m, their mean, vgx and vch
+   * - switch curve
+     - benches/model/curve.sp, core alone, DC, extra devices off, vgm swept
+       from 0 to 1.6 V with the channel at vch
+     - conductance of one main device, fitted as
+       beta s^alpha / (1 + theta s^alpha) with
+       s = knee ln(1 + exp((vgs - vth) / knee))
+   * - node capacitance
+     - benches/model/caps.sp, core alone, AC at 24 GHz, gates at twelve
+       phases of their LO swing, each range
+     - RF and IF node capacitance and the RF pair capacitance, each a mean
+       over the LO cycle, and the RF to IF capacitance against the switch
+       conductance
+   * - compression sweep
+     - benches/model/sweep.sp, the whole mixer, RF at 24.24 GHz, four levels
+       (-8 to +1 dBm in high linearity, -14 to -5 dBm in low power)
+     - the complex gain G(A) of I and Q against the source amplitude A,
+       fitted as G0 (1 + c A^2 + d A^4)
+
+The sweep levels are those where the gain falls by about 1 to 7 %, and the
+A^4 term keeps the onset of stronger compression out of c. The model's own c
+is read exactly as the transistors' is, from runs of the model at the same
+four levels. It is linear in g3 + j w c3 for small terms, so one probe of
+each ring gives the complex 2 by 2 response, and secant corrections bring the
+model within 2 % of the transistors' c on both channels. The model then runs
+two tones at 24.24 and 24.28 GHz (IF at 240 and 280 MHz, third-order
+products at 200 and 320 MHz, every product on whole periods of a 25 ns
+window) at -22 and -16 dBm per tone, and the intercept is taken from lines of
+slope 1 and 3 through those points. The bench fails when the products grow
+with a slope outside 2.7 to 3.3, because the levels would then not lie in the
+cubic range. Last, it runs the model and the conversion bench itself at
+-20 dBm and prints the difference of their weaker gains. No parameter comes
+from that conversion run. The model deck runs with reltol 1e-6 and vntol
+1e-10 V, because the third-order products at -22 dBm are about 2 uV.
+
+The figures below are printed by `signoff sim signoff/mixer.toml model
+--corner C` on commit d62cc5d (high linearity at +6 dBm LO, low power at
+0 dBm), and the whole `.ci/run` of that commit printed the same.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - IIP3, high linearity
+     - IIP3, low power
+     - gain, model
+     - gain, transistors
+     - cg_error_db
+     - balun ratio, model / transistors
+   * - tt
+     - +15.46 dBm
+     - +9.87 dBm
+     - -5.890 dB
+     - -5.925 dB
+     - +0.035 dB
+     - 0.742 / 0.738
+   * - slow_cold
+     - +17.35 dBm
+     - +10.46 dBm
+     - -6.445 dB
+     - -6.490 dB
+     - +0.045 dB
+     - 0.693 / 0.689
+   * - slow_hot
+     - +12.66 dBm
+     - +7.65 dBm
+     - -5.287 dB
+     - -5.325 dB
+     - +0.038 dB
+     - 0.811 / 0.806
+   * - fast_hot
+     - +13.90 dBm
+     - +8.93 dBm
+     - -5.406 dB
+     - -5.446 dB
+     - +0.039 dB
+     - 0.796 / 0.792
+
+The intercept is lowest at slow_hot, as the plan expects, with 4.66 dB over
+the +8 dBm of the specification and 0.66 dB over the +12 dBm stretch. The
+model's I over Q gain follows the transistors' within 0.01 dB at every corner
+(for example -0.049 against -0.049 dB at slow_hot). The low-power intercept has
+no limit in the specification and is printed for the datasheet. The model
+bench costs 101 to 106 s of ngspice analysis time per corner in the sign-off
+run, most of it in the transistor runs.
+
+The second planted circuit fault (tests/faults/halved_tank_shunt.patch)
+draws the tank shunt rppd of lo_buffer 4 um wide instead of 2 um, which halves
+them to 99 ohm. In a patched copy the gate amplitude at slow_hot falls from
+0.31 to 0.19 V and the model's IIP3 to +6.83 dBm at slow_hot, +7.87 dBm at
+fast_hot, +9.20 dBm at tt and +10.65 dBm at slow_cold, so the iip3 row fails.
+The model still follows the transistors there (cg_error_db +0.041 dB at
+slow_hot), because it takes the smaller gate swing from its block runs.
+
+Two-tone run
+------------
+
+`make two_tone` runs the full two-tone bench (benches/two_tone.sp, the
+extracted core, tt, high linearity, the tones of the model, reltol 1e-5) at
+-12, -8 and -4 dBm per tone, one level a run, and sets the result beside the
+model's at tt. The transistor runs were made on commit 24552e7 of
+2026-12-23, whose circuit and two-tone deck are those of this commit, and took
+360 to 376 s each. The model's figures come from the model bench at tt on commit
+d62cc5d.
+
+.. list-table::
+   :header-rows: 1
+
+   * - RF per tone
+     - fundamental (dBV)
+     - third-order product (dBV)
+     - intercept at that level
+   * - -12 dBm
+     - -27.94
+     - -81.99
+     - +15.03 dBm
+   * - -8 dBm
+     - -24.02
+     - -68.91
+     - +14.45 dBm
+   * - -4 dBm
+     - -20.27
+     - -55.76
+     - +13.74 dBm
+
+The products grow with a slope of 3.28 over the three levels, so a fifth-order
+term already adds at -4 dBm, and the intercept from lines of slope 1 and 3
+through all three levels is +14.41 dBm. The model gives +15.46 dBm from -22
+and -16 dBm, where its slope is 3.11. The transistors' intercept at the lowest
+level, +15.03 dBm, is 0.43 dB below the model's, and both lie above the
++12 dBm stretch.
+
+.. image:: plots/two_tone.png
 
 Run time
 --------
 
 The CPU time is ngspice's own analysis time of each run, summed over the runs
-of this commit made with `signoff sim signoff/mixer.toml BENCH --corner C`
-(the same runs as the sign-off, with the core extracted). Those runs shared
-the 8 cores with other work, so the times are somewhat high.
+of the whole `.ci/run` of commit d62cc5d on a clean clone with an empty HOME
+on 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -366,48 +532,64 @@ the 8 cores with other work, so the times are somewhat high.
      - total (min)
    * - quadrature
      - 392
-     - 13.8
-     - 34.2
-     - 90
+     - 10.1
+     - 16.7
+     - 65.9
    * - conversion
      - 88
-     - 37.7
-     - 55.2
-     - 55
+     - 25.2
+     - 34.0
+     - 37.0
    * - rangeswitch
      - 8
-     - 410
-     - 596
-     - 55
+     - 191
+     - 245
+     - 25.5
    * - powerup
      - 8
-     - 250
-     - 291
-     - 33
+     - 135
+     - 159
+     - 18.0
    * - step
      - 4
-     - 225
-     - 236
-     - 15
+     - 116
+     - 127
+     - 7.8
+   * - model
+     - 4
+     - 103
+     - 106
+     - 6.9
    * - stability
      - 8
-     - 0.8
-     - 2.3
-     - 0
+     - 1.0
+     - 3.8
+     - 0.1
 
-The total is about 250 CPU minutes, against about 170 for the first circuit
-on schematics. The extracted core costs 2 to 3 times the schematic per run
-(quadrature at tt in high linearity: 33 s extracted against 10 s on the
-schematic with the first 3 ns window start), and the rangeswitch, powerup and
-step benches add about 100 minutes. Starting the windows at 1 ns instead of
-3 ns halved each quadrature run.
+The whole run took 28 min 51 s of wall time and 199 min of user CPU time,
+the sign-off of the core and both fault runs (278 s for the mixer's, which
+reruns the model bench at four corners) included. On 2 cores the same work
+is about 100 minutes. The run before the step cap took 213 min of user CPU
+time without the model.
 
-The whole `.ci/run` on a clean clone of the commit that these notes describe,
-with an empty HOME on 8 cores, took 29 min 9 s of wall time and 213 min of
-user CPU time, the sign-off of the core (DRC, LVS, extraction, its row and its
-fault) included. The long single runs (rangeswitch, powerup and step) were
-started last and set the end of the run. On 2 cores the same work is about
-107 minutes, close to the 120-minute cut.
+Every testbench that drives the LO was held back by the simulator's error
+control, not by its maximum step: at +6 dBm LO the step settled near 0.55 ps
+and about half of the steps were rejected after a whole Newton solve. The
+decks now cap the step just under the size that the error control settles at
+for their LO drive (0.65 to 0.75 ps at +6 dBm, 0.9 to 1.1 ps at 0 dBm) and set
+trtol to 10, or to 14 in the rangeswitch, powerup and step benches, whose
+peak voltages and settling times hardly move with it. Against the decks
+before, at tt and slow_cold and two mismatch samples, the largest moves were
+0.024 degrees of phase error, 1.8 mV of Vbc, 0.009 dB of gain imbalance,
+0.006 dB of conversion gain and 0.0002 ns of settling. Reruns with a 0.2 ps
+maximum step put the new decks closer to the fine-step answer than the old
+ones in each of the three cases tried (for example cg_db -6.5045 against
+-6.5073 dB, reference -6.4802 dB, conversion at slow_cold, sample 1). maxord
+3, newtrunc, a looser vntol and fewer saved vectors did not change the step
+count. The step, powerup and rangeswitch runs cannot be shortened: the step
+bench at 21.5 ns fails its end-of-run check at slow_cold, the range change
+settles in up to 18.3 ns of its 22 ns half, and the Vce of the powerup bench
+is still rising at 30 ns.
 
 Design failures
 ---------------
@@ -544,14 +726,64 @@ Quadrature window past the end of the run
    past the last time point, and the measurement refused the run. The deck
    writes the number of LO periods, and the window end is computed from it.
 
+Model cubic driven by the LO ripple
+   The first cubic took the whole IF pair voltage. With the in-phase term alone
+   the model reached the probe's change, but with the fitted quadrature term it
+   fell 12 % short of the transistors' c at tt, because d(c3 v^3)/dt acted on the
+   ripple at the LO rate on the IF nodes. The cubic now takes a first-order
+   low-pass copy of the IF pair at 4 GHz.
+
+Model compression read at one level
+   The model's cubic was first matched at -2 dBm alone, against a transistor c
+   from the sweep with its A^4 term. At slow_cold in low power the corrections
+   did not converge to 2 %. The model's c is now read from the same four levels
+   and the same fit as the transistors', and the corrections update their
+   response from each step (secant).
+
+Intercept from lines of free slope
+   The first model intercept was the crossing of lines fitted with their own
+   slopes at -10 and -4 dBm. At tt the products rose with a slope of 2.8 there,
+   and the crossing gave +17.2 dBm against +15.1 dBm from P + (F - I)/2 at
+   -10 dBm. In low power the slope was 2.4. The intercept now holds the slopes at
+   1 and 3, the model runs at -22 and -16 dBm, where its slope is 2.94 to 3.16,
+   and the bench fails outside 2.7 to 3.3. At -28 dBm the products lay near the
+   simulator's voltage tolerance (1 uV), so the model deck runs with reltol 1e-6
+   and vntol 1e-10 V.
+
+Switch curve of the wrong shape
+   A softplus overdrive with a mobility term, beta s / (1 + theta s), left 5.8 %
+   rms error against the extracted DC curve at tt, with the conductance 6 to 9 %
+   high at 0.9 to 1.1 V on the gate. With an exponent on the overdrive,
+   beta s^alpha / (1 + theta s^alpha), the error is 0.09 % over the points above
+   2 % of the largest conductance (alpha 1.8 to 1.9 at the four corners).
+
+Model gain 0.9 dB above the transistors
+   With the fundamental of each gate alone and the RF node capacitance taken with
+   rfn held at AC ground, the model read 0.87 to 0.91 dB above the transistors at
+   the four corners, within the 1 dB of the row. Hand runs at tt split it. The
+   second and third harmonics of the gates carried 0.65 dB: the LO lines hold a
+   common-mode second harmonic of 0.047 V (11.7 % of the 0.40 V fundamental)
+   whose phase lowers both gates of a ring at their peaks. A wiring capacitance
+   of 12.9 fF across the RF pair in the extracted core carried 0.20 dB, because
+   the capacitance run counted it to ground, where it loads a differential drive
+   half as much. A drive of the LO lines by ideal sources with the measured
+   harmonics, buffers and polyphase removed, changed the transistor gain by
+   0.004 dB, and the switch conductance at 24 GHz equals its DC value within
+   0.3 %. The model now takes the first three gate harmonics, the RF pair
+   capacitance and the gate-following RF to IF capacitance from its block runs,
+   and reads 0.035 to 0.045 dB above the transistors.
+
 Missed limits and attempts
 --------------------------
 
-Each row below misses in the runs of this commit (`signoff sim
+Each row below misses in the runs of commit aecb716 (`signoff sim
 signoff/mixer.toml BENCH --corner C` for every bench and corner, the same
 decks and seeds as the sign-off run). The first cut of the blocks counts as
 attempt 1. A figure from a circuit that is no longer the committed one names
-what differed.
+what differed. The whole sign-off run of commit d62cc5d, whose circuit is the
+same and whose testbenches cap the step, reads within 0.04 degrees and
+0.01 dB of these figures (for example 5.71 against 5.70 degrees at
+slow_cold).
 
 iq_phase_imbalance rows (locked, and the project's rows at slow_hot)
    The spread was attributed by group with `make attribution` (mismatch
@@ -590,7 +822,7 @@ iq_phase_imbalance rows (locked, and the project's rows at slow_hot)
    offset of 1.2 to 2.2 degrees at the passive corners. A two-stage polyphase
    removed the offset but left sigma at 1.35 to 1.44 degrees and vb at 0.048
    to 0.059 V at 0 dBm, and a 20 ohm, 331 fF filter made the offset worse.
-   Attempt 4, this commit (ten Nx=1 devices a side, core extracted, tank at
+   Attempt 4, commit aecb716 (ten Nx=1 devices a side, core extracted, tank at
    330 pH): worst 3 sigma -4.29 and -4.66 degrees at tt, 5.70 and 5.60 at
    slow_cold, -5.24 and -6.48 at fast_hot, -5.22 and -6.27 at slow_hot (high
    linearity and low power, each at 23.5 GHz), sigma 1.4 to 1.5 degrees.
@@ -618,7 +850,7 @@ iq_gain_imbalance_low_power (locked) and its slow_hot row
    0.258 V at fast_hot, +6 dBm, over the 0.23 V of the window, the phase
    sigma rose to 2.3 to 2.9 degrees, and it would put inductors into the
    drawn core, so it was not kept. Attempts 2 and 3 were made with the core
-   as a schematic. Attempt 4, this commit: 3 sigma 0.53 dB at tt, 0.66 dB at
+   as a schematic. Attempt 4, commit aecb716: 3 sigma 0.53 dB at tt, 0.66 dB at
    slow_cold, -0.70 dB at fast_hot and -0.92 dB at slow_hot. The ten HBTs a side
    load the filter more, so vb at 0 dBm is 0.065 to 0.081 V, below the
    0.08 V of the window at most corners, and the buffers limit less.
@@ -628,7 +860,7 @@ collector_swing_low_power (0.35 to 0.42 V)
    within 1 % of their target: 0.321 V at slow_hot. Attempt 3, tails raised
    by 10 % (4.745 mA, over the tail rows): 0.346 V at slow_hot, still short.
    Attempts 2 and 3 were made with the first tank and the core as a
-   schematic. Attempt 4, this commit: 0.307 V at slow_hot, 0.344 to 0.348 V
+   schematic. Attempt 4, commit aecb716: 0.307 V at slow_hot, 0.344 to 0.348 V
    at the other corners. With a fixed tail the window cannot hold both
    ranges over the rppd corners (see Bias), and the row stays listed.
 
@@ -637,14 +869,17 @@ range_switch_settling rows (met)
    21.4 ns at tt. Attempt 3, ladder at 1 mA with the replica, the ladder
    resistor and the vch resistor scaled by ten: met, 17.2 ns at tt,
    18.3 ns at slow_cold, 17.6 ns at slow_hot and 14.3 ns at fast_hot in both
-   ranges on this commit. These runs
+   ranges on commit aecb716. These runs
    used the rangeswitch bench of each commit. The ladder adds about 1.1 mW.
 
 Open items
 ----------
 
-- The model is not built, so IIP3 and the model agreement are not judged, and
-  the two-tone run and the second circuit fault wait for it.
+- The LO lines carry a common-mode second harmonic of about 12 % of the
+  fundamental. In one hand run at tt with the LO lines driven by ideal
+  sources, removing harmonics 2 to 4 raised the conversion gain from -5.93 to
+  -5.36 dB, so a trap at twice the LO frequency on the collectors could take
+  back about 0.5 dB. It was not tried on the circuit.
 - The bias settles slowly after power-up: at slow_cold and 1.32 V the tail
   current is 4.24 mA 30 ns after the ramp and still rising, so the powerup
   bench ends before its steady state (see Design failures).
@@ -654,8 +889,8 @@ Open items
 - At the crossing ff, 1.32 V, 70 C with wcs passives the high-linearity
   collector amplitude is 0.428 V, over the 0.42 V of the window.
 - The RF balun ratio is 0.74 at tt in high linearity with the extracted RF
-  buses, against the 0.85 of the plan. The conversion-gain rows keep more than
-  4 dB of margin, and the choice waits for the model's IIP3.
+  buses, against the 0.85 of the plan. It was kept: the conversion-gain rows
+  keep more than 4 dB of margin and the model's IIP3 4.7 dB at slow_hot.
 - vce_max is judged on nominal devices. Its worst case falls at the LO start,
   and mismatch samples of it were not run on this commit.
 - The polyphase filter is drawn mirror-symmetric about the LO channel axis

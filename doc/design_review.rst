@@ -4,12 +4,15 @@ Design review
 The plan was reviewed before any design work by reviewers who read only the
 requirements and the plan and worked each case by hand. A second review of the
 plan added cases R1 to R5, the review of the first circuit V1 to V8, and the
-review of the plan for the corners and the drawn core W1 to W4. The table keeps
+review of the plan for the corners and the drawn core W1 to W5. The table keeps
 each finding with its failing case, its severity, the fix that was applied to
 the plan or the circuit, and the test or run that covers it. A result is given
 only where that run was made. "The runs of this commit" are `signoff sim
 signoff/mixer.toml BENCH --corner C` for every bench and corner (the same
-decks and seeds as `signoff run`), with the core extracted from its layout.
+decks and seeds as `signoff run`) on commit aecb716, whose circuit is that of
+this commit, with the core extracted from its layout. The whole `.ci/run` of
+commit d62cc5d, whose testbenches cap the transient step, reads within 0.04
+degrees, 0.01 dB and 2 mV of them, and gives the model's figures.
 
 .. list-table::
    :header-rows: 1
@@ -78,9 +81,10 @@ decks and seeds as `signoff run`), with the core extracted from its layout.
      - serious
      - No tank capacitor, the inductor resonates with the collector load, an
        rppd brings the loaded Q to about 2.5.
-     - a_g_v printed at every corner, and the iip3 row (not built yet). In the
-       runs of this commit: a_g_v 0.25 to 0.34 V over the corners and both
-       ranges; the iip3 row is not built yet (listed).
+     - a_g_v printed at every corner, and the iip3 row. In the runs of this
+       commit: a_g_v 0.25 to 0.34 V over the corners and both ranges. iip3
+       +12.66 to +17.35 dBm over the corners in the `.ci/run` of commit
+       d62cc5d, met.
    * - L3
      - No corner stood at the worst point for conversion gain and IIP3.
      - moderate
@@ -104,10 +108,11 @@ decks and seeds as `signoff run`), with the core extracted from its layout.
        row before extraction.
      - serious
      - Balun ratio about 0.85.
-     - row cg_high_linearity at slow_hot, and the iip3 row (not built yet). In
-       the runs of this commit: cg_high_linearity -5.33 dB at slow_hot on the
-       extracted core, met; balun ratio 0.74 at tt in high linearity; the iip3
-       row is not built yet (listed).
+     - row cg_high_linearity at slow_hot, and the iip3 row. In the runs of
+       this commit: cg_high_linearity -5.33 dB at slow_hot on the extracted
+       core, met; balun ratio 0.74 at tt in high linearity. iip3 +12.66 dBm at
+       slow_hot in the `.ci/run` of commit d62cc5d, met with 4.66 dB to
+       spare, so the ratio was kept.
    * - B3
      - Isolation from conversion runs pushes the whole run over the 30-minute
        aim.
@@ -158,10 +163,16 @@ decks and seeds as `signoff run`), with the core extracted from its layout.
      - An IIP3 fitted to single-tone compression reads Re(c) and can pass a
        mixer that misses +8 dBm.
      - serious
-     - The model is not built yet. Its fit must take a complex cubic
-       coefficient from IF amplitude and phase, and a two-tone run on the
-       extracted core must be compared with it.
-     - not built yet, listed in signoff/pending under the iip3 rows.
+     - The model's cubic is complex (in phase and in quadrature), fitted to
+       the IF amplitude and phase of a four-level compression sweep on
+       transistors, and its IIP3 comes from a two-tone run of the model. A
+       full two-tone run on the extracted core at tt is the make target
+       two_tone.
+     - model bench at every corner: the transistors' c has a quadrature part
+       of 3 to 17 % of its in-phase part in high linearity. IIP3 +12.66 dBm
+       at slow_hot (worst). `make two_tone`: +15.03 dBm on transistors at
+       -12 dBm per tone against +15.46 dBm from the model at tt, both in the
+       design notes (Two-tone run).
    * - R3
      - Isolation is budgeted at +6 dBm LO only, and the low-power range falls
        short of 35 dB by the mean - 3 sigma rule.
@@ -297,11 +308,14 @@ decks and seeds as `signoff run`), with the core extracted from its layout.
        schematic cell. The probed gate nets gi1m, gi3m, gq1m and gq3m are
        labelled in the core's top cell. The layout fault patches
        layout/core.py.
-     - faults of signoff/mixer.toml (function_typical) and signoff/core.toml
-       (LVS). The crossed Q buffer inputs read if_quadrature_deg -90.05 at tt
-       against 80 to 100 in a patched copy of this commit. In the `.ci/run`
-       of this commit both faults were caught (faults 1 of 1 in each
-       configuration).
+     - faults of signoff/mixer.toml (function_typical, and iip3 for the
+       second circuit fault, tank shunts of half their value in lo_buffer)
+       and signoff/core.toml (LVS). The crossed Q buffer inputs read
+       if_quadrature_deg -90.05 at tt against 80 to 100, and the halved
+       shunts give a model IIP3 of +6.83 dBm at slow_hot and +7.87 dBm at
+       fast_hot against 8, each in a patched copy. The `.ci/run` of commit
+       d62cc5d caught all three faults (faults 2 of 2 in the mixer, 1 of 1 in
+       the core).
    * - W4
      - Finger-by-finger extraction multiplies each LO-on run.
      - serious
@@ -311,3 +325,16 @@ decks and seeds as `signoff run`), with the core extracted from its layout.
      - quadrature at tt, high linearity: 33 s of CPU extracted against 10 s
        on the schematic when first drawn (3 ns window start), 16.7 s on this
        commit. The whole run is in the design notes (Run time).
+   * - W5
+     - A model driven by a stiff source scaled by the balun ratio misses the
+       source impedance that the IF capacitors see, and a ratio fitted from
+       the conversion run would make the agreement row true by construction.
+     - serious
+     - The model deck wraps the rf_balun netlist, the RF wire loads and the
+       IF loads around the Verilog-A rings, and takes the switch curve, the
+       node capacitances and the gate harmonics from block runs on the
+       extracted core. The conversion bench that it is compared with gives
+       it nothing.
+     - model bench, every corner: balun ratio 0.742 in the model against
+       0.738 on transistors at tt, cg_error_db +0.035 to +0.045 dB (design
+       notes, Model).

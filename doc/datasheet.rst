@@ -1,0 +1,386 @@
+hohlweg-mixer
+=============
+
+hohlweg-mixer is a 24 GHz I/Q passive resistive-ring downconverter for IHP
+SG13G2, the receive mixer of a wearable vital-sign Doppler radar. Two
+double-balanced rings of sg13_lv_nmos switches carry no DC current, so they
+add no flicker noise to the homodyne IF. Their gates are AC-coupled to the LO
+and biased near threshold from a replica of the switch. A one-stage RC-CR
+polyphase filter splits the LO into quadrature, and two npn13G2 differential
+pairs with inductive loads square it up. The ``hl`` pin selects one of two
+ranges: high linearity (extra switch devices on, gates 0.1 V higher, +6 dBm
+LO) or low power (0 dBm LO).
+
+The IP is not signed off. Only a sign-off run whose last line is SIGNOFF PASS
+is signed off, and the run of the mixer ends SIGNOFF OPEN, with the rows under
+Pending rows unmet.
+
+Block diagram
+-------------
+
+::
+
+   rf ──[rf_balun]── rfp/rfn ──┬──────────────┐
+                      ct=vch   │              │
+                           [switch_quad I] [switch_quad Q]
+                               │  ▲ cip/cin   │  ▲ cqp/cqn
+                       ifip/ifin  │  ifqp/ifqn   │
+                                  │              │
+   lo ──[lo_balun]──[polyphase]─CR─[lo_buffer I] │
+            ct=vbb       └──────RC─[lo_buffer Q]─┘
+   ibias, hl ──[bias_gen]── vch, vgm, vgx, vbb, vtail
+
+The core (polyphase filter, both rings, their coupling capacitors and gate
+resistors) is drawn by layout/core.py. The LO buffers and bias_gen are
+schematics, and the baluns and the buffer load inductors are lumped models.
+
+.. image:: plots/core_layout.png
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - rf
+     - input
+     - RF, single-ended, from a 50 ohm source
+   * - lo
+     - input
+     - LO, single-ended, from a 50 ohm source
+   * - ifip, ifin, ifqp, ifqn
+     - output
+     - I and Q IF, each pair into 2 kohm differential with 200 fF from each
+       side to vss
+   * - ibias
+     - input
+     - 100 uA reference current into the pin
+   * - hl
+     - input
+     - range select, vdd for high linearity, vss for low power
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - minimum
+     - typical
+     - maximum
+     - unit
+   * - supply vdd
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - temperature
+     - 0
+     - 27
+     - 70
+     - C
+   * - reference current into ibias
+     -
+     - 100
+     -
+     - uA
+   * - LO frequency
+     - 23.5
+     - 24
+     - 24.5
+     - GHz
+   * - LO available power, high linearity
+     -
+     - +6
+     -
+     - dBm
+   * - LO available power, low power
+     -
+     - 0
+     -
+     - dBm
+   * - IF frequency
+     -
+     - 0.24
+     -
+     - GHz
+
+The characteristics hold at the four sign-off corners: tt (1.2 V, 27 C),
+slow_cold (ss, 1.08 V, 0 C, wcs passives and HBT), slow_hot (ss, 1.08 V,
+70 C, bcs passives, wcs HBT) and fast_hot (ff, 1.32 V, 70 C, bcs).
+
+Electrical characteristics
+--------------------------
+
+Every figure below comes from the whole sign-off run of commit d62cc5d
+(2026-12-23), made by `.ci/run` on a clean clone, unless the table names
+another run. Later commits change documents only. Minimum and maximum are over
+the four corners, typical is tt. In rows with mismatch, minimum and maximum are
+the lowest mean - 3 sigma and the highest mean + 3 sigma of ten fixed-seed
+samples at the corners named, and typical is the nominal tt run. The source
+column says which netlist made the figure: "extracted" is the whole circuit on
+transistors with the core extracted from layout/core.py (capacitance only) and
+the other blocks as schematics, "schematic" is bias_gen and the LO buffers
+alone, and "model" is the Verilog-A model fitted at the same corner. The
+conditions are those of the specification: RF at 24.24 GHz from 50 ohm, LO at
+24 GHz, IF loads of 2 kohm and 200 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - conditions
+     - min
+     - typ
+     - max
+     - unit
+     - source, bench
+   * - conversion gain, weaker of I and Q
+     - high linearity, +6 dBm LO, RF -20 dBm
+     - -6.49
+     - -5.92
+     - -5.33
+     - dB
+     - extracted, conversion
+   * - conversion gain, weaker of I and Q
+     - low power, 0 dBm LO, RF -20 dBm
+     - -6.58
+     - -6.02
+     - -5.90
+     - dB
+     - extracted, conversion
+   * - Q IF over I IF, RF above the LO
+     - high linearity
+     - 88.46
+     - 89.97
+     - 91.14
+     - deg
+     - extracted, conversion
+   * - I/Q gain imbalance, mismatch (tt, slow_cold, slow_hot, fast_hot)
+     - high linearity
+     - -0.27
+     - -0.001
+     - +0.34
+     - dB
+     - extracted, conversion
+   * - I/Q gain imbalance, mismatch (tt, slow_cold, slow_hot, fast_hot)
+     - low power
+     - -0.92
+     - -0.025
+     - +0.66
+     - dB
+     - extracted, conversion (misses, see Pending rows)
+   * - LO quadrature error at the switch gates, mismatch, 23.5 to 24.5 GHz
+     - high linearity
+     - -5.25
+     - -0.27
+     - +5.71
+     - deg
+     - extracted, quadrature (misses)
+   * - LO quadrature error at the switch gates, mismatch, 23.5 to 24.5 GHz
+     - low power
+     - -6.45
+     - -0.32
+     - +5.63
+     - deg
+     - extracted, quadrature (misses)
+   * - LO-to-RF isolation, mean - 3 sigma
+     - high linearity, LO at 24 GHz
+     - 66.9
+     - 94.8
+     -
+     - dB
+     - extracted, quadrature
+   * - LO-to-RF isolation, mean - 3 sigma
+     - low power, LO at 24 GHz
+     - 69.1
+     - 88.6
+     -
+     - dB
+     - extracted, quadrature
+   * - power, vdd (I(vdd) + I(ibias))
+     - high linearity, tt
+     -
+     - 13.42
+     -
+     - mW
+     - extracted, conversion
+   * - IIP3, two tones
+     - high linearity, +6 dBm LO
+     - +12.66
+     - +15.46
+     - +17.35
+     - dBm
+     - model (lowest at slow_hot, highest at slow_cold)
+   * - IIP3, two tones
+     - low power, 0 dBm LO
+     - +7.65
+     - +9.87
+     - +10.46
+     - dBm
+     - model, no limit in the specification
+   * - IIP3, two tones, -12 dBm per tone
+     - high linearity, tt
+     -
+     - +15.03
+     -
+     - dBm
+     - extracted, `make two_tone` (design notes, Two-tone run)
+   * - input 1 dB compression point
+     - high linearity, tt and slow_hot
+     - +2.57
+     - +4.38
+     -
+     - dBm
+     - extracted, compression, commit aecb716 (design notes, Linearity guard)
+   * - model gain less the transistors' gain
+     - high linearity, RF -20 dBm
+     - +0.035
+     - +0.035
+     - +0.045
+     - dB
+     - model against extracted, model
+   * - highest Vce of any npn13G2, both ranges, 0 and +6 dBm LO, 0 and 70 C, 1.08 and 1.32 V
+     -
+     -
+     - 1.209
+     - 1.302
+     - V
+     - extracted, quadrature
+   * - LO-buffer tail current
+     - both ranges
+     - 4.28
+     - 4.44
+     - 4.71
+     - mA
+     - extracted, quadrature
+   * - LO-buffer collector amplitude
+     - high linearity
+     - 0.370
+     - 0.401
+     - 0.403
+     - V
+     - extracted, quadrature
+   * - LO-buffer collector amplitude
+     - low power
+     - 0.307
+     - 0.348
+     - 0.348
+     - V
+     - extracted, quadrature (misses at slow_hot)
+   * - tail loop phase margin at the LO-on point
+     - both ranges
+     - 89.7
+     - 89.7
+     - 92.9
+     - deg
+     - schematic, stability
+   * - gate-line settling after a change of hl, within 5 mV
+     - LO on
+     - 2.7
+     -
+     - 18.3
+     - ns
+     - extracted, rangeswitch
+   * - tail settling after a 5 % step of ibias, within 10 %
+     - high linearity
+     - 10.5
+     - 11.1
+     - 12.3
+     - ns
+     - extracted, step
+   * - highest Vce during power-up in 2 ns, 0 C, 1.32 V
+     - both ranges
+     -
+     - 1.175
+     - 1.217
+     - V
+     - extracted, powerup
+
+The IIP3 rows are the model's because the specification judges IIP3 on the
+model, which takes every parameter from block runs on the extracted core at
+the same corner and reproduces the transistors' conversion gain within
+0.05 dB at every corner. The full two-tone run at tt reads +15.03 dBm at
+-12 dBm per tone, 0.43 dB below the model, and its products already grow with
+a slope of 3.28 at -12 to -4 dBm (+14.41 dBm from lines of slope 1 and 3
+through all three levels).
+
+Pending rows
+------------
+
+These rows miss in the run above and stand in signoff/pending. The design
+notes record the attempts at each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - worst figure
+   * - iq_phase_imbalance_high_linearity (tt, slow_cold, fast_hot)
+     - +-4 deg, 3 sigma
+     - +5.71 deg, slow_cold, 23.5 GHz
+   * - iq_phase_imbalance_low_power (tt, slow_cold, fast_hot)
+     - +-4 deg, 3 sigma
+     - -6.45 deg, fast_hot, 23.5 GHz
+   * - iq_gain_imbalance_low_power (tt, slow_cold, fast_hot)
+     - +-0.5 dB, 3 sigma
+     - -0.70 dB, fast_hot
+   * - iq_phase_imbalance_high_linearity_slow_hot
+     - +-4 deg, 3 sigma
+     - -5.23 deg, 23.5 GHz
+   * - iq_phase_imbalance_low_power_slow_hot
+     - +-4 deg, 3 sigma
+     - -6.28 deg, 23.5 GHz
+   * - iq_gain_imbalance_low_power_slow_hot
+     - +-0.5 dB, 3 sigma
+     - -0.92 dB
+   * - collector_swing_low_power
+     - 0.35 to 0.42 V
+     - 0.307 V, slow_hot
+
+The phase rows miss mostly through the per-instance area draw of the buffer
+HBTs, which the tank of loaded Q 2.8 turns into phase, and the low-power gain
+rows through the polyphase split that 0 dBm of LO does not limit away.
+
+Plots
+-----
+
+The plots are drawn by `make plots` (scripts/plots.py). The sweeps ran with
+`make sweep-lo-power` and `make sweep-lo-frequency` at tt on the circuit and
+testbenches of commit 74a13a5, before the step cap of the testbenches (which
+moves cg_db by less than 0.01 dB). The mismatch plot and the IF waveforms
+come from the sign-off run named above, and the two-tone plot from the run in
+the design notes (Two-tone run).
+
+.. image:: plots/cg_lo_power.png
+
+.. image:: plots/cg_lo_frequency.png
+
+.. image:: plots/iq_error_lo_frequency.png
+
+.. image:: plots/two_tone.png
+
+.. image:: plots/iq_error_mismatch.png
+
+.. image:: plots/if_waveforms.png
+
+Sign-off
+--------
+
+`signoff run signoff/core.toml` holds the drawn core: DRC, LVS, extraction,
+the polyphase row at the four corners and a planted layout fault. It ends
+SIGNOFF PASS. `signoff run signoff/mixer.toml` holds every row of the
+specification. In the run above it ended SIGNOFF OPEN, with 27 of 34 spec
+items met and every miss in signoff/pending, and both planted circuit faults
+caught (the crossed Q buffer inputs by function_typical, the halved tank
+shunts by iip3). Only SIGNOFF PASS is signed off, so the mixer is not.
+
+The IP is released under the Apache License 2.0 (LICENSE).

@@ -20,46 +20,50 @@ The core (cells/core.spice) holds the polyphase filter and both rings with their
 
 ## Results
 
-Every figure below comes from the runs of this commit made with `signoff sim signoff/mixer.toml BENCH --corner C` for every bench and corner, which run the same decks, corners and fixed seeds as `signoff run`. One `.ci/run` on a clean clone of the same circuit gave the same figures (mixer SIGNOFF OPEN with 25 of 34 spec items met and every miss listed, core SIGNOFF PASS, 29 min on 8 cores). In every row that includes the core, the core is simulated from the netlist extracted from layout/core.py (capacitance only) and the LO buffers, bias_gen and the baluns are schematics; the stability rows hold bias_gen and the LO buffers alone, as schematics. No figure comes from the model, which is not built. Mismatch rows give mean ± 3 sigma of 10 fixed-seed samples. "Met" means met at every corner that the row names.
+Every figure below comes from the whole `.ci/run` of commit d62cc5d on a clean clone with an empty HOME (mixer SIGNOFF OPEN with 27 of 34 spec items met and every miss listed, core SIGNOFF PASS, both circuit faults and the layout fault caught, 84 tests passed, 28 min 51 s on 8 cores). Later commits change documents only. In every row that includes the core, the core is simulated from the netlist extracted from layout/core.py (capacitance only) and the LO buffers, bias_gen and the baluns are schematics; the stability rows hold bias_gen and the LO buffers alone, as schematics. The IIP3 and model rows come from the Verilog-A model, fitted at each corner to block runs on the extracted core. Mismatch rows give mean ± 3 sigma of 10 fixed-seed samples. "Met" means met at every corner that the row names. doc/datasheet.rst gives the same figures as minimum, typical and maximum.
 
 | row | limit | netlist | tt | worst, where | status |
 |---|---|---|---|---|---|
-| function_typical: Q IF over I IF | 80 to 100° | extracted core | 89.96° | tt only | met |
-| function_corners | 80 to 100° | extracted core | 89.96° | 88.49°, fast_hot | met |
+| function_typical: Q IF over I IF | 80 to 100° | extracted core | 89.97° | tt only | met |
+| function_corners | 80 to 100° | extracted core | 89.97° | 88.46°, fast_hot | met |
 | cg_high_linearity, +6 dBm LO | ≥ −11 dB | extracted core | −5.92 dB | −6.49 dB, slow_cold | met |
-| cg_low_power, 0 dBm LO | ≥ −13 dB | extracted core | −6.02 dB | −6.59 dB, slow_hot | met |
-| iq_gain_imbalance_high_linearity | ±0.5 dB | extracted core | 0.31 dB | 0.35 dB, slow_cold | met |
+| cg_low_power, 0 dBm LO | ≥ −13 dB | extracted core | −6.02 dB | −6.58 dB, slow_hot | met |
+| iq_gain_imbalance_high_linearity | ±0.5 dB | extracted core | 0.30 dB | 0.34 dB, slow_cold | met |
 | iq_gain_imbalance_low_power | ±0.5 dB | extracted core | 0.53 dB | −0.70 dB, fast_hot | missed |
-| iq_phase_imbalance_high_linearity | ±4° | extracted core | −4.29° | 5.70°, slow_cold, 23.5 GHz | missed |
-| iq_phase_imbalance_low_power | ±4° | extracted core | −4.66° | −6.48°, fast_hot, 23.5 GHz | missed |
+| iq_phase_imbalance_high_linearity | ±4° | extracted core | −4.29° | 5.71°, slow_cold, 23.5 GHz | missed |
+| iq_phase_imbalance_low_power | ±4° | extracted core | −4.68° | −6.45°, fast_hot, 23.5 GHz | missed |
 | lo_rf_isolation_high_linearity | ≥ 35 dB | extracted core | 67.3 dB | 66.9 dB, fast_hot | met |
 | lo_rf_isolation_low_power | ≥ 35 dB | extracted core | 69.2 dB | 69.1 dB, slow_cold | met |
 | power, high linearity | ≤ 20 mW | extracted core | 13.42 mW | tt only | met |
-| vce_max, both ranges, 0 and +6 dBm, 0 and 70 °C, 1.08 and 1.32 V | ≤ 1.45 V | extracted core | 1.259 V | 1.302 V, slow_cold, 1.08 V, 0 °C | met |
+| vce_max, both ranges, 0 and +6 dBm, 0 and 70 °C, 1.08 and 1.32 V | ≤ 1.45 V | extracted core | 1.209 V | 1.302 V, slow_cold, 1.08 V, 0 °C | met |
 | tail_loop_stability, high linearity, LO-on operating point | ≥ 45° | schematic | 89.7° | 89.7°, tt | met |
-| iip3, iip3_stretch, model_agreement | ≥ 8 dBm, ≥ 12 dBm, ±1 dB | | | model not built | not built |
+| iip3, high linearity, +6 dBm LO | ≥ +8 dBm | model | +15.46 dBm | +12.66 dBm, slow_hot | met |
+| iip3_stretch | ≥ +12 dBm | model | +15.46 dBm | +12.66 dBm, slow_hot | met (stretch, gates nothing) |
+| model_agreement: model gain less the transistors' | ±1 dB | model, extracted core | +0.035 dB | +0.045 dB, slow_cold | met |
+
+The model bench prints the low-power IIP3 too (no limit): +9.87 dBm at tt, +7.65 dBm at slow_hot. The full two-tone run on the extracted core at tt (`make two_tone`, design notes, Two-tone run) reads +15.03 dBm at −12 dBm per tone against the model's +15.46 dBm.
 
 Rows of the project's own:
 
 | row | limit | netlist | tt | worst, where | status |
 |---|---|---|---|---|---|
 | tail_loop_stability_low_power | ≥ 45° | schematic | 89.8° | 89.8°, tt | met |
-| vce_max_powerup, ramp at 0 °C and 1.32 V | ≤ 1.45 V | extracted core | 1.176 V | 1.218 V, slow_cold | met |
-| tail_current_high_linearity | 4.275 to 4.725 mA | extracted core | 4.44 mA | 4.299 mA, slow_cold; 4.719 mA, fast_hot | met |
+| vce_max_powerup, ramp at 0 °C and 1.32 V | ≤ 1.45 V | extracted core | 1.175 V | 1.217 V, slow_cold | met |
+| tail_current_high_linearity | 4.275 to 4.725 mA | extracted core | 4.44 mA | 4.299 mA, slow_cold; 4.714 mA, fast_hot | met |
 | tail_current_low_power | 4.275 to 4.725 mA | extracted core | 4.42 mA | 4.282 mA, slow_cold | met |
-| tail_settled_high_linearity / low_power | ±1 % | extracted core | −0.02 % | −0.084 %, slow_cold | met |
+| tail_settled_high_linearity / low_power | ±1 % | extracted core | −0.02 % | −0.083 %, slow_cold | met |
 | tail_step_settling, 5 % step of ibias | ≤ 15 ns | extracted core | 11.1 ns | 12.3 ns, slow_cold | met |
 | collector_swing_high_linearity | 0.35 to 0.42 V | extracted core | 0.401 V | 0.370 V, slow_hot | met |
-| collector_swing_low_power | 0.35 to 0.42 V | extracted core | 0.347 V | 0.307 V, slow_hot | missed |
+| collector_swing_low_power | 0.35 to 0.42 V | extracted core | 0.348 V | 0.307 V, slow_hot | missed |
 | range_switch_settling, from either range | ≤ 20 ns | extracted core | 17.2 ns | 18.3 ns, slow_cold | met |
-| vce_max_range_switch, from either range | ≤ 1.45 V | extracted core | 1.214 V | 1.301 V, slow_cold | met |
+| vce_max_range_switch, from either range | ≤ 1.45 V | extracted core | 1.213 V | 1.301 V, slow_cold | met |
 | I/Q gain imbalance at slow_hot, high linearity / low power | ±0.5 dB | extracted core | | −0.27 dB / −0.92 dB | met / missed |
-| I/Q phase imbalance at slow_hot, high linearity / low power | ±4° | extracted core | | −5.22° / −6.27°, 23.5 GHz | missed |
+| I/Q phase imbalance at slow_hot, high linearity / low power | ±4° | extracted core | | −5.23° / −6.28°, 23.5 GHz | missed |
 | LO-to-RF isolation at slow_hot, high linearity / low power | ≥ 35 dB | extracted core | | 68.0 dB / 70.8 dB | met |
 
-The drawn core alone (signoff/core.toml) passes DRC with no errors and LVS, and its row polyphase_quadrature (I over Q phase at the buffer inputs, ±1.5°) reads −0.98° at worst (fast_hot, 23.5 GHz, low power). Its planted layout fault (two LO tongues that short cip to cin) is caught by LVS, and the planted circuit fault of the mixer (the Q buffer inputs crossed) by function_typical.
+The drawn core alone (signoff/core.toml) passes DRC with no errors and LVS, and its row polyphase_quadrature (I over Q phase at the buffer inputs, ±1.5°) reads −0.98° at worst (fast_hot, 23.5 GHz, low power). Its planted layout fault (two LO tongues that short cip to cin) is caught by LVS. The mixer's two planted circuit faults are caught as well: the Q buffer inputs crossed by function_typical, and tank shunt resistors of half their value in lo_buffer by iip3 (the model reads +6.83 dBm at slow_hot with them).
 
-Every missed row stands in signoff/pending with its figure and reason, and doc/design_notes.rst records the attempts. The plots in doc/plots (drawn by `make plots` from that `.ci/run`) show the I and Q IF waveforms and the LO buffer collectors and switch gates at tt, and the drawn core.
+Every missed row stands in signoff/pending with its figure and reason, and doc/design_notes.rst records the attempts. The plots in doc/plots are drawn by `make plots` from that `.ci/run`, the datasheet sweeps and the two-tone run; doc/datasheet.rst shows them.
 
 ![IF waveforms at tt](doc/plots/if_waveforms.png)
 
@@ -86,8 +90,10 @@ Every missed row stands in signoff/pending with its figure and reason, and doc/d
 | powerup | benches/powerup.sp | whole circuit, vdd, ibias and hl ramped in 2 ns with +6 dBm LO on | vce_max_v |
 | polyphase | benches/polyphase.sp | extracted core alone, from the LO balun into both LO buffers with servoed tails (signoff/core.toml) | phase_error_deg, split_db |
 | compression | benches/compression.sp | conversion with RF swept from −20 to +8 dBm (design/blocks.toml, not in CI) | p1db_in_dbm |
+| model | benches/model.py with the decks in benches/model/ | block runs on the extracted core (gate harmonics, switch curve, node capacitances), a four-level compression sweep and the conversion bench on transistors, then the Verilog-A rings fitted to them, in both ranges | iip3_dbm, iip3_low_power_dbm, cg_error_db, and the model's and transistors' gains, imbalances and balun ratios |
+| two_tone | benches/two_tone.sp | whole circuit, two tones at 24.24 and 24.28 GHz, one level a run (design/two_tone.toml, `make two_tone`, not in CI) | fundamental and third-order product of I and Q, iip3_dbm |
 
-Each deck writes its waveforms to a table, and benches/measure.py computes the figures (a DFT that is exact for piecewise-linear waveforms, window means and maxima, settling times, the compression point and the loop's phase margin). Its tests are in tests/.
+Each deck writes its waveforms to a table, and benches/measure.py computes the figures (a DFT that is exact for piecewise-linear waveforms, window means and maxima, settling times, the compression point and the loop's phase margin). benches/model.py holds the model's fits (switch curve, RF to IF capacitance, complex cubic) and the two-tone intercept. Their tests are in tests/.
 
 ## Sign-off
 
@@ -99,13 +105,15 @@ On a fresh machine of this kind, from a clone, as root:
 
 ```
 apt-get update && apt-get install -y make python3-numpy && make conversion
-apt-get update && apt-get install -y make python3-numpy python3-pytest && make test
+apt-get update && apt-get install -y make python3-numpy python3-pytest python3-matplotlib && make test PYTHON=/usr/bin/python3
 ```
 
-The first draws the core and runs the conversion bench at tt in both ranges with the extracted core, and prints its figures. The second runs the tests of the measurement code. `make gds` draws build/gds/core.gds, `make layout-plot` redraws doc/plots/core_layout.png from it, `make signoff` runs the whole sign-off of the mixer, `make quadrature` the quadrature bench at tt, and `make plots` redraws the waveform plots in doc/plots from the last runs of the two benches. `make crossings` runs the crossing corners and `make attribution` the I/Q phase spread by device group; neither is part of the sign-off. `.ci/run` installs what it uses, draws the core, runs `signoff run` on every configuration in signoff/, prints signoff/pending and runs the tests.
+The first draws the core and runs the conversion bench at tt in both ranges with the extracted core, and prints its figures. The second runs the tests of the measurement code. `make` draws build/gds/core.gds and compiles model/hohlweg_mixer.va with OpenVAF into build/model/hohlweg_mixer.osdi, which the model bench loads. `make layout-plot` redraws doc/plots/core_layout.png from the drawing, `make signoff` runs the whole sign-off of the mixer and `make quadrature` the quadrature bench at tt. `make sweep-lo-power` and `make sweep-lo-frequency` run the datasheet sweeps at tt, `make two_tone` the full two-tone run on the extracted core beside the model, and `make plots` redraws every plot in doc/plots whose runs exist (the last sign-off run, the sweeps and the two-tone run; it needs python3-matplotlib). `make crossings` runs the crossing corners and `make attribution` the I/Q phase spread by device group. None of these sweeps is part of the sign-off. `.ci/run` installs what it uses, draws the core, runs `signoff run` on every configuration in signoff/, prints signoff/pending and runs the tests.
 
 ## Documents
 
-- doc/design_notes.rst: operating point, bias, testbench choices, the drawn core, crossings, run times, design failures with their causes and fixes, and the attempts at missed limits.
+- doc/datasheet.rst: the reference manual, with ports, operating conditions, the electrical characteristics over the corners and the plots.
+- doc/design_notes.rst: operating point, bias, testbench choices, the drawn core, crossings, the model and the two-tone run, run times, design failures with their causes and fixes, and the attempts at missed limits.
 - doc/design_review.rst: the findings of the plan's reviews, each with its failing case, fix and covering test or run.
-- doc/plots: IF and LO waveforms at tt, and the drawn core.
+- doc/plots: conversion gain against LO power and frequency, I/Q errors against LO frequency and over the mismatch samples, two-tone products, IF and LO waveforms at tt, and the drawn core.
+- LICENSE: the Apache License 2.0, under which the IP is released.
