@@ -54,17 +54,28 @@ def available_amplitude(dbm):
 
 # fits
 
+def checked_arrays(what, minimum, *values):
+    """Arrays of one shape, with at least minimum points and finite values only."""
+    arrays = [np.asarray(value, dtype=complex if np.iscomplexobj(value) else float) for value in values]
+    if arrays[0].ndim != 1 or arrays[0].size < minimum or any(array.shape != arrays[0].shape for array in arrays):
+        raise MeasureError(f"{what} needs at least {minimum} points, with every value at each point")
+    if not all(np.all(np.isfinite(array)) for array in arrays):
+        raise MeasureError(f"{what} holds a value that is not finite")
+    return arrays
+
+
+def softplus(vgs, vth, knee):
+    """Overdrive of the switch curve, knee ln(1 + exp((vgs - vth) / knee)), without overflow."""
+    x = (vgs - vth) / knee
+    return knee * np.where(x > 40, x, np.log1p(np.exp(np.minimum(x, 40))))
+
+
 def fit_cubic(amplitudes, gains):
     """Complex gain against source amplitude, G = G0 (1 + c A^2 + d A^4), by least squares.
 
     Returns G0, c, d and the rms misfit relative to the largest change from G0.
     """
-    amplitudes = np.asarray(amplitudes, dtype=float)
-    gains = np.asarray(gains, dtype=complex)
-    if amplitudes.shape != gains.shape or amplitudes.size < 4:
-        raise MeasureError("the cubic fit needs at least four levels, each with one gain")
-    if not (np.all(np.isfinite(amplitudes)) and np.all(np.isfinite(gains))):
-        raise MeasureError("the cubic fit was given a value that is not finite")
+    amplitudes, gains = checked_arrays("the cubic fit", 4, amplitudes, gains)
     if np.any(amplitudes <= 0) or len(set(amplitudes)) != amplitudes.size:
         raise MeasureError("the cubic fit needs distinct positive amplitudes")
     square = amplitudes**2
@@ -85,12 +96,7 @@ def fit_conductance(gate, conductance, vch):
     error, over the points above 2 % of the largest conductance. Returns beta, vth, knee, theta, alpha
     and the rms relative error over those points.
     """
-    gate = np.asarray(gate, dtype=float)
-    conductance = np.asarray(conductance, dtype=float)
-    if gate.size < 8 or gate.shape != conductance.shape:
-        raise MeasureError("the conductance curve needs at least eight points")
-    if not (np.all(np.isfinite(gate)) and np.all(np.isfinite(conductance))):
-        raise MeasureError("the conductance curve holds a value that is not finite")
+    gate, conductance = checked_arrays("the conductance curve", 8, gate, conductance)
     if np.max(conductance) <= 0:
         raise MeasureError("the switch never conducts over the sweep")
     used = conductance > 0.02 * np.max(conductance)
@@ -100,12 +106,11 @@ def fit_conductance(gate, conductance, vch):
     g = conductance[used]
     vth = np.arange(-0.2, 0.8, 0.005)[:, None, None]
     knee = np.arange(0.01, 0.16, 0.002)[None, :, None]
-    x = (vgs[None, None, :] - vth) / knee
-    softplus = knee * np.where(x > 40, x, np.log1p(np.exp(np.minimum(x, 40))))
+    overdrive = softplus(vgs[None, None, :], vth, knee)
     best = None
     for alpha in np.arange(1.0, 2.51, 0.05):
         # 1/g = 1/(beta s^alpha) + theta/beta, each row scaled by g so that it is a relative error
-        u = g / softplus**alpha
+        u = g / overdrive**alpha
         v = np.broadcast_to(g, u.shape)
         a11 = np.sum(u * u, axis=2)
         a12 = np.sum(u * v, axis=2)
@@ -116,7 +121,7 @@ def fit_conductance(gate, conductance, vch):
         with np.errstate(divide="ignore", invalid="ignore", over="ignore"):
             inverse_beta = (b1 * a22 - a12 * b2) / det
             theta_over_beta = (a11 * b2 - a12 * b1) / det
-            model = softplus**alpha / (inverse_beta[..., None] + theta_over_beta[..., None] * softplus**alpha)
+            model = overdrive**alpha / (inverse_beta[..., None] + theta_over_beta[..., None] * overdrive**alpha)
             error = np.sqrt(np.mean((model / g - 1) ** 2, axis=2))
         error[(inverse_beta <= 0) | (theta_over_beta < 0) | ~np.isfinite(error)] = np.inf
         index = np.unravel_index(np.argmin(error), error.shape)
@@ -131,8 +136,7 @@ def fit_conductance(gate, conductance, vch):
 
 def conductance(vgs, beta, vth, knee, theta, alpha):
     """Conductance of one device, as in the Verilog-A model."""
-    x = (np.asarray(vgs, dtype=float) - vth) / knee
-    overdrive = knee * np.where(x > 40, x, np.log1p(np.exp(np.minimum(x, 40))))
+    overdrive = softplus(np.asarray(vgs, dtype=float), vth, knee)
     return beta * overdrive**alpha / (1 + theta * overdrive**alpha)
 
 
@@ -143,13 +147,7 @@ def fit_cross(main, extra, capacitance):
     rf to if capacitance there. Searches g_cross on a log grid and solves c_off and c_cross by least squares.
     Returns c_off, c_cross, g_cross and the rms error relative to the range of the capacitance.
     """
-    main = np.asarray(main, dtype=float)
-    extra = np.asarray(extra, dtype=float)
-    capacitance = np.asarray(capacitance, dtype=float)
-    if main.size < 6 or main.shape != extra.shape or main.shape != capacitance.shape:
-        raise MeasureError("the cross capacitance needs at least six points, each with both conductances")
-    if not (np.all(np.isfinite(main)) and np.all(np.isfinite(extra)) and np.all(np.isfinite(capacitance))):
-        raise MeasureError("the cross capacitance holds a value that is not finite")
+    main, extra, capacitance = checked_arrays("the cross capacitance", 6, main, extra, capacitance)
     if np.any(main < 0) or np.any(extra < 0) or np.max(main + extra) <= 0:
         raise MeasureError("the switch never conducts at the cross capacitance points")
     spread = np.ptp(capacitance)
@@ -173,13 +171,7 @@ def intercept_dbm(level_dbm, fundamental_db, im3_db):
     P + (F - I) / 2 over the levels. With two levels or more the slopes that the points follow
     are returned as well, so that a caller can tell whether the levels lie in the cubic range.
     """
-    level = np.asarray(level_dbm, dtype=float)
-    fundamental = np.asarray(fundamental_db, dtype=float)
-    im3 = np.asarray(im3_db, dtype=float)
-    if level.size < 1 or level.shape != fundamental.shape or level.shape != im3.shape:
-        raise MeasureError("each input level needs one fundamental and one third-order value")
-    if not (np.all(np.isfinite(level)) and np.all(np.isfinite(fundamental)) and np.all(np.isfinite(im3))):
-        raise MeasureError("a two-tone value is not finite")
+    level, fundamental, im3 = checked_arrays("the two-tone intercept", 1, level_dbm, fundamental_db, im3_db)
     if len(set(level)) != level.size:
         raise MeasureError("the two-tone levels are not distinct")
     if np.any(im3 >= fundamental):
@@ -203,12 +195,15 @@ def two_tone_products(time, values, flo, f1, f2, start, stop):
 CSV_HEADER = "rf_dbm,fundamental_i_dbv,fundamental_q_dbv,im3_i_dbv,im3_q_dbv"
 
 
-def write_two_tone_csv(path, levels, rows):
-    lines = [CSV_HEADER]
-    for index, level in enumerate(levels):
-        (fi, ii), (fq, iq) = rows["i"][index], rows["q"][index]
-        lines.append(f"{level:g},{fi:.4f},{fq:.4f},{ii:.4f},{iq:.4f}")
+def write_two_tone_table(path, values):
+    """Rows of level, I and Q fundamental, I and Q third-order product, in the order of CSV_HEADER."""
+    lines = [CSV_HEADER] + [f"{row[0]:g}," + ",".join(f"{x:.4f}" for x in row[1:]) for row in values]
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+def write_two_tone_csv(path, levels, rows):
+    write_two_tone_table(path, [(level, rows["i"][index][0], rows["q"][index][0], rows["i"][index][1],
+                                 rows["q"][index][1]) for index, level in enumerate(levels)])
 
 
 def read_two_tone_csv(path):
@@ -300,11 +295,7 @@ class Runner:
 
 
 def gate_drive(folder):
-    params = measure.read_params(folder / "gates_params.txt")
-    table = measure.read_table(folder / "gates.txt")
-    time = measure.column(table, "time")
-    flo, start = params["flo"], params["tstart"]
-    stop = start + params["periods"] / flo
+    _, table, time, flo, start, stop = measure.lo_window(folder, "gates")
     vgm = measure.mean(time, measure.column(table, "vgm"), start, stop)
     vgx = measure.mean(time, measure.column(table, "vgx"), start, stop)
     drive = {"vch": measure.mean(time, measure.column(table, "vch"), start, stop)}
@@ -494,8 +485,8 @@ def main():
 
         vch = drives["high_linearity"]["vch"]
         runner.run("curve", "curve.sp", params={"vch": f"{vch:.6g}"}, transistors=False)
-        gate, conductance, vch = switch_curve(folder)
-        beta, vth, knee, theta, alpha, curve_error = fit_conductance(gate, conductance, vch)
+        gate, per_device, vch = switch_curve(folder)
+        beta, vth, knee, theta, alpha, curve_error = fit_conductance(gate, per_device, vch)
         curve = (beta, vth, knee, theta, alpha)
         report.append(f"switch curve: beta {beta:.5g} S/V^alpha, vth {vth:.4g} V, knee {knee:.4g} V, theta {theta:.4g} 1/V,"
                       f" alpha {alpha:.3g}, rms error {100 * curve_error:.2f} % above 2 % of the largest conductance")
@@ -605,8 +596,7 @@ def collect(output, model_csv, runs):
     model_rows = read_two_tone_csv(model_csv)
     output = Path(output)
     output.mkdir(parents=True, exist_ok=True)
-    lines = [CSV_HEADER] + [",".join(f"{x:.4f}" if i else f"{x:g}" for i, x in enumerate(row)) for row in transistor]
-    (output / "transistor.csv").write_text("\n".join(lines) + "\n")
+    write_two_tone_table(output / "transistor.csv", transistor)
     (output / "model.csv").write_text(Path(model_csv).read_text())
     ours, channel, slope = csv_intercept(transistor)
     theirs, model_channel, model_slope = csv_intercept(model_rows)

@@ -2,7 +2,6 @@
 """Draws every datasheet plot whose recorded runs exist, and names each one that it cannot draw."""
 
 import argparse
-import csv
 import io
 import math
 import re
@@ -17,6 +16,7 @@ from PIL import Image  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import measure  # noqa: E402
+from model import CSV_HEADER, read_two_tone_csv  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 RANGES = (("high_linearity", "high linearity", 6.0), ("low_power", "low power", 0.0))
@@ -29,7 +29,7 @@ SWEEP_FLO_TOLERANCE = 5e6
 NOMINAL_IF = 240e6
 GAIN_LIMIT_DB = 0.5
 PHASE_LIMIT_DEG = 4.0
-TWO_TONE_COLUMNS = ["rf_dbm", "fundamental_i_dbv", "fundamental_q_dbv", "im3_i_dbv", "im3_q_dbv"]
+TWO_TONE_COLUMNS = CSV_HEADER.split(",")
 
 
 def single_run(folder):
@@ -247,21 +247,10 @@ def iq_error_mismatch(run, output):
 
 
 def read_two_tone_table(path):
-    try:
-        with open(path, newline="") as handle:
-            rows = list(csv.reader(handle))
-    except OSError as error:
-        raise MeasureError(f"{path}: {error.strerror}") from None
-    if not rows or [name.strip() for name in rows[0]] != TWO_TONE_COLUMNS:
-        raise MeasureError(f"{path}: the header is not {','.join(TWO_TONE_COLUMNS)}")
-    try:
-        values = [[float(value) for value in row] for row in rows[1:] if row]
-    except ValueError:
-        raise MeasureError(f"{path}: a value is not a number") from None
-    if len(values) < 2 or any(len(row) != len(TWO_TONE_COLUMNS) or not all(map(math.isfinite, row))
-                              for row in values):
+    values = read_two_tone_csv(path)
+    if len(values) < 2:
         raise MeasureError(f"{path}: fewer than two rows of {len(TWO_TONE_COLUMNS)} finite numbers")
-    values.sort()
+    values = sorted(values.tolist())
     return {name: [row[k] for row in values] for k, name in enumerate(TWO_TONE_COLUMNS)}
 
 
