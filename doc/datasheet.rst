@@ -121,7 +121,8 @@ Electrical characteristics
 
 Every figure below comes from the whole sign-off run of commit d62cc5d
 (2026-12-23), made by `.ci/run` on a clean clone, unless the table names
-another run. Later commits change documents only. Minimum and maximum are over
+another run. The `.ci/run` of commit ff644dd, which merged repeated pieces of
+the scripts, gave the same figures. Minimum and maximum are over
 the four corners, typical is tt. In rows with mismatch, minimum and maximum are
 the lowest mean - 3 sigma and the highest mean + 3 sigma of ten fixed-seed
 samples at the corners named, and typical is the nominal tt run. The source

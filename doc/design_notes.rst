@@ -773,6 +773,15 @@ Model gain 0.9 dB above the transistors
    capacitance and the gate-following RF to IF capacitance from its block runs,
    and reads 0.035 to 0.045 dB above the transistors.
 
+LO-frequency sweep off its IF
+   Sweeping flo alone in the conversion bench moved the IF to 740 MHz at
+   23.5 GHz, and setting frf = flo + 240 MHz broke the DFT window, which must
+   hold whole RF periods in one IF period while the deck writes flo and frf
+   with six digits. Each point of `make sweep-lo-frequency` now takes
+   flo = k fif and frf = (k + 1) fif with fif on a 100 kHz grid, so the IF
+   stays within 1.2 MHz of 240 MHz and flo within 4 MHz of its point, and the
+   plot script refuses a point whose IF is more than 0.5 % off.
+
 Missed limits and attempts
 --------------------------
 

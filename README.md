@@ -20,7 +20,7 @@ The core (cells/core.spice) holds the polyphase filter and both rings with their
 
 ## Results
 
-Every figure below comes from the whole `.ci/run` of commit d62cc5d on a clean clone with an empty HOME (mixer SIGNOFF OPEN with 27 of 34 spec items met and every miss listed, core SIGNOFF PASS, both circuit faults and the layout fault caught, 84 tests passed, 28 min 51 s on 8 cores). Later commits change documents only. In every row that includes the core, the core is simulated from the netlist extracted from layout/core.py (capacitance only) and the LO buffers, bias_gen and the baluns are schematics; the stability rows hold bias_gen and the LO buffers alone, as schematics. The IIP3 and model rows come from the Verilog-A model, fitted at each corner to block runs on the extracted core. Mismatch rows give mean ± 3 sigma of 10 fixed-seed samples. "Met" means met at every corner that the row names. doc/datasheet.rst gives the same figures as minimum, typical and maximum.
+Every figure below comes from the whole `.ci/run` of commit d62cc5d on a clean clone with an empty HOME (mixer SIGNOFF OPEN with 27 of 34 spec items met and every miss listed, core SIGNOFF PASS, both circuit faults and the layout fault caught, 84 tests passed, 28 min 51 s on 8 cores). Commit ff644dd then merged repeated pieces of the model's and the plots' scripts, and its own `.ci/run` on a fresh clone gave the same figures and verdicts (exit 0). In every row that includes the core, the core is simulated from the netlist extracted from layout/core.py (capacitance only) and the LO buffers, bias_gen and the baluns are schematics; the stability rows hold bias_gen and the LO buffers alone, as schematics. The IIP3 and model rows come from the Verilog-A model, fitted at each corner to block runs on the extracted core. Mismatch rows give mean ± 3 sigma of 10 fixed-seed samples. "Met" means met at every corner that the row names. doc/datasheet.rst gives the same figures as minimum, typical and maximum.
 
 | row | limit | netlist | tt | worst, where | status |
 |---|---|---|---|---|---|
