@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all model gds layout-plot conversion quadrature signoff test plots crossings two_tone attribution clean
+.PHONY: all model gds layout-plot conversion quadrature signoff test plots crossings two_tone attribution budget clean
 
 all: gds model
 
@@ -115,6 +115,17 @@ two_tone: gds model
 # i/q phase spread by device group, same seeds; not part of the sign-off
 attribution: gds
 	$(PYTHON) design/attribute.py 4
+
+# i/q balance budget at 23.5 ghz, one device instance at a time moved by one sigma of its draw; not part of the sign-off
+BUDGET_CORNERS := tt slow_cold fast_hot
+budget: gds
+	status=0; for corner in $(BUDGET_CORNERS); do \
+	    for entry in $(RANGES); do \
+	        range=$${entry%%:*}; hl=$$(echo $$entry | cut -d: -f2); dbm=$${entry##*:}; \
+	        $(SIGNOFF) sim design/budget.toml budget --corner $$corner --samples 0 --at flo=23.5e9 \
+	            --at hl=$$hl --at lo_dbm=$$dbm -j 2 --out build/budget/$$corner-$$range || status=1; \
+	    done; \
+	done; exit $$status
 
 clean:
 	rm -rf build

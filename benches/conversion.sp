@@ -1,7 +1,7 @@
 hohlweg-mixer conversion: gain, i/q imbalance, if quadrature and power
 .param hl=1 lo_dbm=6
 .param flo=24e9 frf=24.24e9 rf_dbm=-20 rsource=50
-.param tstart=1n tstop={tstart+1/(frf-flo)}
+.param tstart=0.7n tstop={tstart+1/(frf-flo)}
 .param vlo={sqrt(8*rsource*1e-3*pwr(10,lo_dbm/10))}
 .param vrf={sqrt(8*rsource*1e-3*pwr(10,rf_dbm/10))}
 .csparam flo={flo}

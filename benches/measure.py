@@ -171,8 +171,15 @@ def quadrature(folder):
     collectors = [abs(phasor(time, x, flo, start, stop)) for x in columns(table, "coll_")]
     gates = [abs(phasor(time, x, flo, start, stop)) for x in columns(table, "gsingle_")]
     bases = [abs(phasor(time, x, flo, start, stop)) for x in columns(table, "vb_")]
+    base_i = amplitude("vb_ip") - amplitude("vb_in")
+    base_q = amplitude("vb_qp") - amplitude("vb_qn")
+    collector_i = amplitude("coll_ip") - amplitude("coll_in")
+    collector_q = amplitude("coll_qp") - amplitude("coll_qn")
     figures = {
         "phase_error_deg": phase_error,
+        "base_phase_error_deg": quadrature_error_deg(base_i, base_q),
+        "base_split_db": 20 * math.log10(max(abs(base_i), 1e-30) / max(abs(base_q), 1e-30)),
+        "collector_phase_error_deg": quadrature_error_deg(collector_i, collector_q),
         "lo_rf_isolation_db": isolation,
         "vce_max_v": max(float(np.max(x)) for x in columns(table, "vce_")),
         "a_v": float(np.mean(collectors)),
@@ -181,6 +188,8 @@ def quadrature(folder):
         "vb_max_v": max(bases),
         "vbc_max_v": max(float(np.max(x)) for x in columns(table, "vbc_")),
         "tail_vds_min_v": min(mean(time, x, start, stop) for x in columns(table, "tailvds_")),
+        "if_dc_i_mv": mean(time, column(table, "if_i"), start, stop) * 1e3,
+        "if_dc_q_mv": mean(time, column(table, "if_q"), start, stop) * 1e3,
     }
     tails = columns(table, "tailid_")
     quarter = (stop - start) / 4
@@ -275,6 +284,51 @@ def settling_time(time, values, event, end, tolerance, final_window=2e-9):
     return float(t[k] + fraction * (t[k + 1] - t[k]) - event)
 
 
+def turnon(folder):
+    params = read_params(folder / "turnon_params.txt")
+    table = read_table(folder / "turnon.txt")
+    time = column(table, "time")
+    stop, window = params["tstop"], params["final"]
+    settle = []
+    for name in ("tailid_i", "tailid_q"):
+        tail = column(table, name)
+        final = mean(time, tail, stop - window, stop)
+        if final <= 0:
+            raise MeasureError(f"{name} carries no current at the end of the run")
+        settle.append(settling_time(time, tail, 0.0, stop, 0.01 * final, window))
+    return {"turn_on_ns": max(settle) * 1e9}
+
+
+def period_means(time, values, period, start, stop):
+    """Mean of each whole period from start to stop, with the time at the end of each."""
+    count = int(math.floor((stop - start) / period + 1e-6))
+    if count < 1:
+        raise MeasureError(f"no whole period of {period:g} s between {start:g} and {stop:g} s")
+    ends = start + period * np.arange(1, count + 1)
+    return ends, np.array([mean(time, values, end - period, end) for end in ends])
+
+
+def mean_settling_time(time, values, period, event, end, tolerance, final_window=2e-9):
+    """Time from event until the period means last leave a relative band around their final mean."""
+    ends, means = period_means(time, values, period, event, end)
+    stop = ends[-1]
+    final = mean(time, values, stop - final_window, stop)
+    if final == 0:
+        raise MeasureError("the final mean is zero")
+    outside = np.abs(means / final - 1) > tolerance
+    # a slow drift hides inside the band around its own final mean, so the drift over
+    # the final window, carried over the whole segment, must stay inside the band too
+    early = mean(time, values, stop - final_window, stop - final_window / 2)
+    late = mean(time, values, stop - final_window / 2, stop)
+    drift = abs(late - early) * (stop - event) / (final_window / 2)
+    if drift > tolerance * abs(final) or np.any(outside[ends > stop - final_window + period / 2]):
+        raise MeasureError(
+            f"period means not settled within {tolerance:g} over the last {final_window:g} s before {end:g} s"
+        )
+    late = np.nonzero(outside)[0]
+    return float(ends[late[-1]] - event) if late.size else 0.0
+
+
 def rangeswitch(folder):
     params = read_params(folder / "rangeswitch_params.txt")
     table = read_table(folder / "rangeswitch.txt")
@@ -285,7 +339,16 @@ def rangeswitch(folder):
         for name in ("gate_main", "gate_extra")
         for start, stop in segments
     ]
-    return {"vce_max_v": max(float(np.max(x)) for x in columns(table, "vce_"))}, {"gate_settle_ns": settle}
+    period = 1 / params["flo"]
+    tail_settle = [
+        mean_settling_time(time, column(table, name), period, start, stop, 0.01) * 1e9
+        for name in ("tailid_i", "tailid_q")
+        for start, stop in segments
+    ]
+    return (
+        {"vce_max_v": max(float(np.max(x)) for x in columns(table, "vce_"))},
+        {"gate_settle_ns": settle, "tail_settle_ns": tail_settle},
+    )
 
 
 def powerup(folder):
@@ -312,15 +375,6 @@ def stability(folder):
     crossing_phase = phase[k - 1] + fraction * (phase[k] - phase[k - 1])
     margin = 180.0 + crossing_phase
     return {"phase_margin_deg": margin, "unity_gain_hz": math.exp(log_freq)}
-
-
-def period_means(time, values, period, start, stop):
-    """Mean of each whole period from start to stop, with the time at the end of each."""
-    count = int(math.floor((stop - start) / period + 1e-6))
-    if count < 1:
-        raise MeasureError(f"no whole period of {period:g} s between {start:g} and {stop:g} s")
-    ends = start + period * np.arange(1, count + 1)
-    return ends, np.array([mean(time, values, end - period, end) for end in ends])
 
 
 def step(folder):
@@ -362,6 +416,7 @@ BENCHES = {
     "rangeswitch": rangeswitch,
     "stability": stability,
     "step": step,
+    "turnon": turnon,
 }
 
 

@@ -1,7 +1,7 @@
 hohlweg-mixer lo quadrature at the switch gates, lo-to-rf isolation and buffer stress
 .param hl=1 lo_dbm=6 flo=24e9
 .param rsource=50
-.param tstart=1n periods=24 tstop={tstart+periods/flo}
+.param tstart=0.7n periods=12 tstop={tstart+periods/flo}
 .param vlo={sqrt(8*rsource*1e-3*pwr(10,lo_dbm/10))}
 .csparam flo={flo}
 .csparam tstart={tstart}
@@ -49,6 +49,7 @@ save v(rf) v(vdd)
 + v(xdut.vtaili) v(xdut.xbias.erepi) v(xdut.xbias.bshifti) v(xdut.xbias.cmi)
 + v(xdut.vtailq) v(xdut.xbias.erepq) v(xdut.xbias.bshiftq) v(xdut.xbias.cmq)
 + @n.xdut.xbufi.xtail.nsg13_lv_nmos[ids] @n.xdut.xbufq.xtail.nsg13_lv_nmos[ids]
++ v(ifip) v(ifin) v(ifqp) v(ifqn)
 run
 let rf_port = v(rf)
 let gate_i = v(xdut.xcore.gi1m) - v(xdut.xcore.gi3m)
@@ -81,7 +82,9 @@ let tailvds_i = v(xdut.cei)
 let tailvds_q = v(xdut.ceq)
 let tailid_i = @n.xdut.xbufi.xtail.nsg13_lv_nmos[ids]
 let tailid_q = @n.xdut.xbufq.xtail.nsg13_lv_nmos[ids]
-wrdata quadrature.txt rf_port gate_i gate_q gsingle_ip gsingle_in gsingle_qp gsingle_qn vb_ip vb_in vb_qp vb_qn coll_ip coll_in coll_qp coll_qn vce_ip vce_in vce_qp vce_qn vce_replica_i vce_replica_q vce_shift_i vce_shift_q vbc_ip vbc_in vbc_qp vbc_qn tailvds_i tailvds_q tailid_i tailid_q
+let if_i = v(ifip) - v(ifin)
+let if_q = v(ifqp) - v(ifqn)
+wrdata quadrature.txt rf_port gate_i gate_q gsingle_ip gsingle_in gsingle_qp gsingle_qn vb_ip vb_in vb_qp vb_qn coll_ip coll_in coll_qp coll_qn vce_ip vce_in vce_qp vce_qn vce_replica_i vce_replica_q vce_shift_i vce_shift_q vbc_ip vbc_in vbc_qp vbc_qn tailvds_i tailvds_q tailid_i tailid_q if_i if_q
 echo "flo $&flo" > quadrature_params.txt
 echo "tstart $&tstart" >> quadrature_params.txt
 echo "periods $&periods" >> quadrature_params.txt

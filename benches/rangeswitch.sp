@@ -2,6 +2,7 @@ hohlweg-mixer range change with the lo running: gate-bias settling and collector
 .param hl=1 lo_dbm=6 flo=24e9 rsource=50
 .param tfirst=1.5n tsecond=23.5n tstop=45.5n tedge=100p
 .param vlo={sqrt(8*rsource*1e-3*pwr(10,lo_dbm/10))}
+.csparam flo={flo}
 .csparam tfirst={tfirst}
 .csparam tsecond={tsecond}
 .csparam tstop={tstop}
@@ -47,6 +48,7 @@ save v(xdut.vgm) v(xdut.vgx)
 + v(xdut.cip) v(xdut.cin) v(xdut.cqp) v(xdut.cqn) v(xdut.cei) v(xdut.ceq)
 + v(xdut.vtaili) v(xdut.xbias.erepi) v(xdut.xbias.bshifti) v(xdut.xbias.cmi)
 + v(xdut.vtailq) v(xdut.xbias.erepq) v(xdut.xbias.bshiftq) v(xdut.xbias.cmq)
++ @n.xdut.xbufi.xtail.nsg13_lv_nmos[ids] @n.xdut.xbufq.xtail.nsg13_lv_nmos[ids]
 run
 let gate_main = v(xdut.vgm)
 let gate_extra = v(xdut.vgx)
@@ -58,8 +60,11 @@ let vce_replica_i = v(xdut.vtaili) - v(xdut.xbias.erepi)
 let vce_replica_q = v(xdut.vtailq) - v(xdut.xbias.erepq)
 let vce_shift_i = v(xdut.xbias.bshifti) - v(xdut.xbias.cmi)
 let vce_shift_q = v(xdut.xbias.bshiftq) - v(xdut.xbias.cmq)
-wrdata rangeswitch.txt gate_main gate_extra vce_ip vce_in vce_qp vce_qn vce_replica_i vce_replica_q vce_shift_i vce_shift_q
-echo "tfirst $&tfirst" > rangeswitch_params.txt
+let tailid_i = @n.xdut.xbufi.xtail.nsg13_lv_nmos[ids]
+let tailid_q = @n.xdut.xbufq.xtail.nsg13_lv_nmos[ids]
+wrdata rangeswitch.txt gate_main gate_extra vce_ip vce_in vce_qp vce_qn vce_replica_i vce_replica_q vce_shift_i vce_shift_q tailid_i tailid_q
+echo "flo $&flo" > rangeswitch_params.txt
+echo "tfirst $&tfirst" >> rangeswitch_params.txt
 echo "tsecond $&tsecond" >> rangeswitch_params.txt
 echo "tstop $&tstop" >> rangeswitch_params.txt
 rusage everything

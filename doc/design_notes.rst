@@ -148,20 +148,163 @@ The switch-replica ladder runs at 1 mA. It is the only source that charges
 the extra gates, about 1.5 pC through their coupling capacitors, when hl rises
 and vgx moves from vss to the upper tap.
 
+Common-emitter capacitance
+--------------------------
+
+This section records attempt 5 of the balance work (Missed limits and
+attempts), which is not in the committed circuit.
+
+The one-stage polyphase filter splits the amplitudes of its I and Q outputs
+by the ratio omega R C, which the passive corners move by about 20 %. At
+23.5 GHz the buffer inputs read 1.9 dB apart at the bcs corners and 1.5 to
+1.6 dB apart at slow_cold, and any buffer whose output phase depends on its
+drive turns that split into I/Q phase error. Identical linear loads on the
+filter outputs keep the outputs exactly in quadrature, so only the
+amplitude-dependent part of each buffer matters. The quadrature bench prints
+the error at the buffer inputs (base_phase_error_deg), at the collectors
+(collector_phase_error_deg) and at the gates (phase_error_deg), so the offset
+of each corner can be split into the filter with its base load and the
+buffer's own AM-to-PM.
+
+Before the change the buffers added 0.7 to 1.4 degrees of AM-to-PM at the
+passive corners (nominal, 23.5 GHz, circuit of commit 3038868):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, range
+     - base split (dB)
+     - base error (deg)
+     - collector less base (deg)
+     - gate error (deg)
+   * - fast_hot, low power
+     - -1.94
+     - -0.96
+     - -1.29
+     - -2.40
+   * - slow_hot, low power
+     - -1.95
+     - -0.66
+     - -1.26
+     - -2.07
+   * - slow_cold, low power
+     - +1.66
+     - -0.27
+     - +1.43
+     - +1.03
+   * - fast_hot, high linearity
+     - -1.87
+     - -0.80
+     - -0.74
+     - -1.68
+   * - slow_cold, high linearity
+     - +1.53
+     - -0.21
+     - +1.17
+     - +0.82
+
+Neither fewer pair devices (six or four a side), nor cross-coupled
+neutralising capacitors of 5 to 20 fF from each base to the opposite
+collector, moved the gate error by more than 0.3 degrees: the capacitors took
+the base error down to -0.31 degrees at 20 fF and raised the AM-to-PM by the
+same amount. The capacitance of the common emitter does move it, because the
+second harmonic on that node sets how the pair's current steers with the
+drive. On the circuit with the 0.26 um tail, a capacitance from each common
+emitter to vss gave these AM-to-PM figures (collector less base error, deg):
+
+.. list-table::
+   :header-rows: 1
+
+   * - added capacitance
+     - fast_hot, low power
+     - fast_hot, high linearity
+     - slow_cold, high linearity
+   * - none
+     - -1.56
+     - -0.57
+     - +0.78
+   * - 100 fF
+     - -1.54
+     - +0.07
+     - +0.07
+   * - 300 fF
+     - -1.10
+     - +0.43
+     - -0.72
+   * - 1 pF
+     - -0.26
+     - +0.33
+     - -1.16
+
+The null lies near 100 fF at +6 dBm and above 1 pF at 0 dBm, so the
+capacitance depends on the range. Each buffer carries 1.5 pF of cap_cmim
+through a 200 um nMOS switch that lp (the inverted hl) turns on in low power,
+and 0.13 pF of fixed cap_cmim that, with the tail and switch drains, made the
+high-linearity share. The switch resistance limits the low-power null to
+about -0.2 degrees at fast_hot. The figures of both tables come from nominal
+quadrature runs (`signoff sim signoff/mixer.toml quadrature --corner C
+--samples 0 --at flo=23.5e9`) on copies of the circuit with the capacitance
+changed, which are not committed. 
+
+A larger common-emitter capacitance raises the collector amplitude (the pair
+runs nearer class B) and Vce, so 1 pF in high linearity read 1.50 V at
+slow_cold and cannot be used there.
+
 Testbenches
 -----------
 
 Every deck starts from an operating point without LO and feeds the LO and RF
 through 50 ohm sources from t = 0. The conversion and quadrature windows start
-1 ns after the LO, because the tails settled within 1 % in 0.21 to 0.67 ns
+0.7 ns after the LO, because the tails settled within 1 % in 0.21 to 0.67 ns
 (worst at slow_cold in high linearity) on the earlier state of the circuit
-named under Operating point. Starting at 1 ns instead of 1.5 ns moved cg_db by
-0.0002 dB, gain_imbalance_db by 0.001 dB and the IF quadrature by 0.02
-degrees at slow_cold, high linearity (conversion and quadrature benches with
-`--at tstart`, core extracted, before the buffer pair was split). The quadrature bench prints tail_drift_pct, the change of
-each tail current from the first to the last quarter of its window, and the
-rows tail_settled_high_linearity and tail_settled_low_power hold it within
-1 %, so a run read before the loop has settled fails.
+named under Operating point. The quadrature window holds 12 LO periods and the
+conversion window one IF period. The quadrature bench prints tail_drift_pct,
+the change of each tail current from the first to the last quarter of its
+window, and the rows tail_settled_high_linearity and tail_settled_low_power
+hold it within 1 %, so a run read before the loop has settled fails.
+
+The quadrature bench also prints if_dc_i_mv and if_dc_q_mv, the signed mean
+of the differential IF voltages (ifip less ifin, ifqp less ifqn) over its
+window in mV. With the RF source terminated, this is the DC offset that the
+LO leaking to the RF port makes by mixing with itself, which the homodyne
+radar sees at its IF. No row limits it.
+
+.. list-table:: IF DC offset at tt, 24 GHz LO, nominal and 10 mismatch samples (mV)
+   :header-rows: 1
+
+   * - range
+     - figure
+     - nominal
+     - lowest sample
+     - highest sample
+     - sigma
+   * - high linearity, +6 dBm
+     - if_dc_i_mv
+     - -0.0070
+     - -0.0716
+     - 0.0569
+     - 0.0430
+   * - high linearity, +6 dBm
+     - if_dc_q_mv
+     - 0.0097
+     - -0.0311
+     - 0.0489
+     - 0.0259
+   * - low power, 0 dBm
+     - if_dc_i_mv
+     - -0.0085
+     - -0.0364
+     - 0.0219
+     - 0.0195
+   * - low power, 0 dBm
+     - if_dc_q_mv
+     - 0.0069
+     - -0.0101
+     - 0.0274
+     - 0.0116
+
+The figures come from `signoff sim signoff/mixer.toml quadrature --corner tt
+--samples 10 --at flo=24e9 -j 2` on commit 4915b76, which runs both ranges.
 
 The stability bench opens the I tail gate line with a 1 kH inductor and
 injects through a 1 F capacitor, with the loop at its LO-on operating point.
@@ -176,9 +319,60 @@ degrees in high linearity, 93.5 in low power).
 The step bench steps ibias from 100 to 105 uA 1.5 ns after the LO starts and
 measures the time for the LO-period mean of both tail currents to settle
 within 10 % of their change. The rangeswitch bench toggles hl at 1.5 ns and
-23.5 ns with 100 ps edges and the LO running, and measures the settling of
-vgm and vgx within 5 mV and the highest Vce over the run. The powerup bench
-ramps vdd, ibias and hl in 2 ns with the LO on and runs 30 ns.
+23.5 ns with 100 ps edges and the LO running. It measures the settling of
+vgm and vgx within 5 mV, the time for the LO-period mean of each tail current
+to settle within 1 % of its final value (tail_settle_ns, one value for each
+edge and tail), and the highest Vce over the run. The final value of a
+segment is its mean over the last 2 ns before the next edge, and a segment
+whose period means leave the band there, or whose drift over those 2 ns,
+carried over the whole segment, exceeds the band, fails. The powerup bench
+ramps vdd, ibias and hl in 2 ns with the LO on and runs 45 ns, so that it
+reads the highest Vce within 0.5 mV of the value it settles at (see Run
+time).
+
+The turnon bench gives the bias turn-on time for duty-cycled operation. It
+ramps vdd, ibias and hl together in 2 ns from zero with the LO source at zero
+amplitude behind its 50 ohm, the RF port terminated and the IF loads in place,
+and runs 1.5 us. It prints turn_on_ns, the time from the start of the ramp
+until both tail currents stay within 1 % of their mean over the last 0.5 us,
+and it fails when a tail leaves that band within the last 0.5 us. The row
+turn_on_time holds the figure under 1000 ns in both ranges at every corner.
+Without the LO the step is capped at 0.5 ns. At tt in high linearity this
+reads 32.519 ns, against 32.594 ns with a 0.1 ns cap and 32.268 ns with a
+1 ns cap (`--at tmax`).
+
+.. list-table:: Turn-on time and analysis time of one run, high linearity (HL) and low power (LP)
+   :header-rows: 1
+
+   * - corner
+     - HL (ns)
+     - LP (ns)
+     - HL CPU time (s)
+     - LP CPU time (s)
+   * - tt
+     - 32.52
+     - 32.68
+     - 6.24
+     - 6.25
+   * - slow_cold
+     - 37.49
+     - 37.12
+     - 6.51
+     - 6.44
+   * - slow_hot
+     - 32.03
+     - 32.12
+     - 6.78
+     - 6.78
+   * - fast_hot
+     - 28.63
+     - 28.81
+     - 6.89
+     - 7.17
+
+The figures come from `signoff sim signoff/mixer.toml turnon --corner C -j 2`
+on commit 4915b76, one run a range, and the step-cap comparison from the same
+command at tt with `--at hl=1 --at tmax=1e-10,1e-9`.
 
 The core bench (signoff/core.toml, polyphase) drives the extracted core from
 the LO balun into both LO buffers, with the tails held at 4.5 mA by a servo
@@ -202,30 +396,99 @@ Both devices of a column hang on one LO line, mains west of a centre gap and
 extra devices east of it, and I and Q alternate so that no plate sits beside
 its partner's plate. The RF buses run on Metal3 behind the switches, swapped
 between the rows, and the IF buses leave to the east, opposite the polyphase
-filter on the west. The filter is drawn mirror-symmetric about the channel
-axis, not point-symmetric as the plan says. Every pair has the same centroid
-in both forms, and the mirror also cancels a gradient along x.
+filter on the west.
+
+The filter is a two by two quad, point-symmetric about its centre: the CR
+unit of ip over the RC unit of qp in the west column, and the same pair for
+in and qn turned half a turn in the east column, so that every pair shares
+its centroid. Each resistor stands beside its capacitor on the outer side.
+Each Q top plate faces, across the open gap between the columns, the I top
+plate of the other LO line (bqp faces lon, bqn faces lop), and that coupling
+cancels the one between the two heads of its own series resistor, which would
+otherwise lead the Q output. A vss shield on TopMetal1 in the gap between the
+rows screens each Q plate from the I plate of its own LO line, and vbb runs
+under it on Metal3. An M1 pad on each Q output makes up for the substrate
+capacitance of the I bottom plates, and the east ends of cip and cqn run on
+past the last tongue so that both lines of a pair carry the same load.
 
 The extracted core holds 168 devices (128 nMOS fingers, 20 cap_cmim, 20 rppd)
-and 367 wiring capacitors, on 146.8 um by 86.5 um. signoff/core.toml passes
-DRC with zero errors and LVS with 76 devices on each side after merging.
+and 363 wiring capacitors, on 172.1 um by 86.5 um. signoff/core.toml passes
+DRC with zero errors and LVS with 56 devices and 20 ports matched.
 
-.. list-table:: Extracted wiring capacitance, each net to everything
+.. list-table:: Extracted wiring capacitance (fF), mirrored filter of commit 90f5df1 and the quad of commit c2fdef3
    :header-rows: 1
 
    * - nets
-     - fF
+     - mirrored
+     - quad
+   * - bip, bin, bqp, bqn, each to everything
+     - 6.142, 6.142, 5.410, 5.410
+     - 6.766, 6.766, 6.761, 6.761
+   * - bqp to lop and to lon (bqn to lon and to lop)
+     - 0.827, 0
+     - 0.410, 0.428
+   * - bip to lop (bin to lon)
+     - 1.092
+     - 1.092
+   * - bip to bin, bqp to bqn
+     - 0, 0.430
+     - 0, 0
+   * - lop, lon
+     - 9.189, 9.189
+     - 9.919, 9.939
    * - cip, cin, cqp, cqn
-     - 26.46, 26.49, 26.65, 26.44
+     - 26.461, 26.489, 26.654, 26.440
+     - 26.483, 26.480, 26.650, 26.650
    * - coupling cip to cin, cqp to cqn
      - 3.733, 3.722
+     - 3.733, 3.728
    * - rfp, rfn
      - 58.31, 58.32
+     - 58.30, 58.31
    * - ifip, ifin, ifqp, ifqn
+     - 27.12, 27.12, 27.05, 27.05
      - 27.12, 27.12, 27.05, 27.05
 
 The numbers are sums over build/extracted/core.spice as `signoff extract
-signoff/core.toml core` wrote it for this commit.
+signoff/core.toml core` wrote it for each commit. The body of each filter
+resistor is extracted as a floating node, through which a further 0.06 fF
+couples bqp to lop in both drawings.
+
+The quad moved the I over Q phase less 90 degrees at tt, 23.5 GHz and high
+linearity as follows. The polyphase rows come from `signoff sim
+signoff/core.toml polyphase --corner C --at flo=23.5e9 --at hl=1 -j 2` and the
+quadrature row from `signoff sim signoff/mixer.toml quadrature --corner tt
+--samples 0 --at flo=23.5e9 --at hl=1 --at lo_dbm=6 --at temp=27 --at vdd=1.2
+-j 2`, each on commits 90f5df1 and c2fdef3.
+
+.. list-table:: Phase error with the extracted core (deg)
+   :header-rows: 1
+
+   * - bench, corner
+     - mirrored
+     - quad
+   * - polyphase (buffer inputs), tt
+     - -0.409
+     - -0.166
+   * - polyphase, fast_hot
+     - -0.747
+     - -0.519
+   * - polyphase, slow_cold
+     - -0.148
+     - 0.101
+   * - quadrature (switch gates), tt
+     - -0.410
+     - -0.066
+
+With the schematic core (`--schematic`, same commands at tt) the polyphase
+bench reads -0.171 degrees and the quadrature bench -0.004 degrees. The LO
+line trims match only the lines of each pair. In a trial drawing that was not
+kept, trimming all four lines to the same total moved the gate offset further
+from zero, so the remaining offset at the gates does not come from the line
+totals. The whole `signoff run
+signoff/core.toml` on commit c2fdef3 ends SIGNOFF PASS with
+polyphase_quadrature at -0.754 degrees at worst (fast_hot, 23.5 GHz, low
+power) and the planted fault caught by LVS.
 
 .. image:: plots/core_layout.png
 
@@ -518,59 +781,89 @@ level, +15.03 dBm, is 0.43 dB below the model's, and both lie above the
 Run time
 --------
 
-The CPU time is ngspice's own analysis time of each run, summed over the runs
-of the whole `.ci/run` of commit d62cc5d on a clean clone with an empty HOME
-on 8 cores.
+The CPU time is ngspice's own analysis time of each run (analysis_cpu_s). The
+table gives its mean over the runs of `signoff sim signoff/mixer.toml BENCH
+--corner tt,slow_cold --samples 2 -j 2 --out build/after/BENCH` at commit
+18a0d93 (rangeswitch with `--samples 0`), made on the 8-core machine while
+other simulations shared it, and the total that it gives for the runs of the
+whole `.ci/run`. The same commands on commit 3038868 give the mean before.
+The model and stability benches were not rerun, and their line is from the
+whole CI run of commit d62cc5d.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
-     - runs
+     - runs in CI
+     - run length (ns)
+     - runs here
+     - mean CPU time before (s)
      - mean CPU time (s)
      - longest (s)
-     - total (min)
+     - CI total (min)
    * - quadrature
      - 392
-     - 10.1
-     - 16.7
-     - 65.9
+     - 1.2 (2.0 before)
+     - 68
+     - 8.94
+     - 5.46
+     - 7.4
+     - 35.7
    * - conversion
      - 88
-     - 25.2
-     - 34.0
-     - 37.0
+     - 4.87 (5.17 before)
+     - 12
+     - 20.9
+     - 19.9
+     - 22.9
+     - 29.1
    * - rangeswitch
      - 8
-     - 191
-     - 245
-     - 25.5
+     - 45.5
+     - 4
+     - 181
+     - 171
+     - 206
+     - 22.8
    * - powerup
      - 8
-     - 135
-     - 159
-     - 18.0
+     - 45 (30 before)
+     - 8
+     - 127
+     - 193
+     - 218
+     - 25.7
    * - step
      - 4
+     - 25.5
+     - 6
+     - 112
+     - 112
      - 116
-     - 127
-     - 7.8
+     - 7.5
    * - model
      - 4
+     -
+     -
+     -
      - 103
      - 106
      - 6.9
    * - stability
      - 8
+     -
+     -
+     -
      - 1.0
      - 3.8
      - 0.1
 
-The whole run took 28 min 51 s of wall time and 199 min of user CPU time,
-the sign-off of the core and both fault runs (278 s for the mixer's, which
-reruns the model bench at four corners) included. On 2 cores the same work
-is about 100 minutes. The run before the step cap took 213 min of user CPU
-time without the model.
+The whole run of commit d62cc5d took 28 min 51 s of wall time and 199 min of
+user CPU time, the sign-off of the core and both fault runs (278 s for the
+mixer's, which reruns the model bench at four corners) included. At the run
+counts of the table the quadrature and conversion windows take 24.2 min from
+it and the longer powerup run adds 8.9 min, so the whole run is expected
+near 184 min. It was not rerun here.
 
 Every testbench that drives the LO was held back by the simulator's error
 control, not by its maximum step: at +6 dBm LO the step settled near 0.55 ps
@@ -578,18 +871,106 @@ and about half of the steps were rejected after a whole Newton solve. The
 decks now cap the step just under the size that the error control settles at
 for their LO drive (0.65 to 0.75 ps at +6 dBm, 0.9 to 1.1 ps at 0 dBm) and set
 trtol to 10, or to 14 in the rangeswitch, powerup and step benches, whose
-peak voltages and settling times hardly move with it. Against the decks
-before, at tt and slow_cold and two mismatch samples, the largest moves were
-0.024 degrees of phase error, 1.8 mV of Vbc, 0.009 dB of gain imbalance,
-0.006 dB of conversion gain and 0.0002 ns of settling. Reruns with a 0.2 ps
-maximum step put the new decks closer to the fine-step answer than the old
-ones in each of the three cases tried (for example cg_db -6.5045 against
--6.5073 dB, reference -6.4802 dB, conversion at slow_cold, sample 1). maxord
-3, newtrunc, a looser vntol and fewer saved vectors did not change the step
-count. The step, powerup and rangeswitch runs cannot be shortened: the step
-bench at 21.5 ns fails its end-of-run check at slow_cold, the range change
-settles in up to 18.3 ns of its 22 ns half, and the Vce of the powerup bench
-is still rising at 30 ns.
+peak voltages and settling times hardly move with it. In the runs of the
+table every bench runs at its cap, with 0 to 8 % of the steps rejected, and
+about 82 % of the analysis time is spent loading the matrix, at 3.4 to 3.7
+Newton iterations a step. Matrix factoring and solving take 14 %. Three more
+changes were tried on copies of the nominal quadrature runs at tt and
+slow_cold and left out. KLU in place of Sparse 1.3 changed their time by -8
+to +2 % and their iteration counts. reltol 1e-3 took the iterations down by 9
+to 11 % only. A cap of 1.1 ps at 0 dBm saved 8 to 9 % of the low-power runs
+but moved the phase error by 0.031 degrees at slow_cold.
+
+The saving comes from the lengths. The quadrature window now holds 12 LO
+periods and both windows start 0.7 ns after the LO, past the 0.67 ns that
+the tails took to settle. Against commit 3038868, on the same runs as the
+table, the largest changes were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - largest change
+     - run
+   * - quadrature phase_error_deg
+     - 0.0033 deg
+     - slow_cold, 23.5 GHz, sample 1
+   * - quadrature vce_max_v and vbc_max_v
+     - under 0.01 mV
+     - every run
+   * - quadrature a_v
+     - 0.38 mV
+     - slow_cold, 23.5 GHz, sample 2
+   * - quadrature tail_ma
+     - 0.0043 mA
+     - slow_cold, 23.5 GHz, sample 2
+   * - quadrature tail_drift_pct
+     - 0.069 (largest value 0.135 %)
+     - slow_cold, high linearity at 0 dBm LO, 1.08 V, 0 C
+   * - quadrature lo_rf_isolation_db
+     - 0.042 dB
+     - tt, 23.5 GHz, sample 1
+   * - conversion cg_db
+     - 0.0008 dB
+     - tt, sample 2
+   * - conversion gain_imbalance_db
+     - 0.0016 dB
+     - tt, sample 1
+   * - conversion if_phase_error_deg
+     - 0.0066 deg
+     - slow_cold
+   * - powerup vce_max_v
+     - 16.9 mV higher, read nearer its peak (see below)
+     - slow_cold, sample 2
+   * - rangeswitch gate_settle_ns and vce_max_v
+     - none (new tail probes only)
+     - every run
+
+The highest Vce of the powerup bench is not a peak of the ramp, which stays
+under 0.99 V in the first 7 ns. It falls after the bias has settled with the
+LO on, 53 to 64 ns after the ramp starts, in the 80 ns runs of `signoff sim
+signoff/mixer.toml powerup --corner slow_cold,tt --samples 0 --at
+tstop=80e-9` at commit 18a0d93, LO at +6 dBm in both ranges:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - peak (V)
+     - at (ns)
+     - read by 30 ns (mV below)
+     - read by 45 ns (mV below)
+   * - slow_cold, low-power range
+     - 1.2166
+     - 63.5
+     - 15.2
+     - 0.4
+   * - slow_cold, high-linearity range
+     - 1.2303
+     - 60.1
+     - 13.5
+     - 0.3
+   * - tt, low-power range
+     - 1.1708
+     - 55.5
+     - 6.4
+     - 0.1
+   * - tt, high-linearity range
+     - 1.1810
+     - 52.8
+     - 5.5
+     - 0.1
+
+The run is therefore 45 ns long.
+
+The rangeswitch and step runs keep their lengths. After hl rises, vgm and
+vgx are still rising by about 1 mV per ns 20 ns later, and their settling
+time is read against the mean of the last 2 ns of the half, so a shorter
+half reads an earlier time. The step bench at 22 ns after the step still
+passes its end-of-run check at slow_cold (drift at 0.68 of its bound), but
+its settling time moves by 0.17 ns for 0.6 min of CPU time. Each long bench
+judges an event with the LO running (the range change, the power-up and the
+ibias step), so none of them can run a part without the LO.
 
 Design failures
 ---------------
@@ -782,6 +1163,602 @@ LO-frequency sweep off its IF
    stays within 1.2 MHz of 240 MHz and flo within 4 MHz of its point, and the
    plot script refuses a point whose IF is more than 0.5 % off.
 
+Attempt 5: replica HBT saturated at fast_hot
+   With the tail and its replica at 0.26 um the tails read 5.19 to 5.30 mA at
+   fast_hot against 4.47 mA at tt. The gate line fell to 0.42 V there while the
+   replica HBT's base sat near 1.2 V, so the replica saturated and its base
+   current entered the gate line. The same mechanism had kept the tails of the
+   0.13 um circuit at the top of their window at fast_hot. The replica
+   collector now sits 0.15 V above the gate line (Bias), and the tails span
+   4.31 to 4.65 mA in high linearity in the attempt.
+
+Attempt 5: tail loop slowed by the longer tail
+   At 0.26 um the tail and replica gates slowed the loop after the LO start,
+   and at slow_cold the tail current undershot by 3 % and recovered with a
+   time constant near 0.35 ns, so tail_drift_pct read 1.0 to 1.4 % in a window
+   from 1 ns. At 0.2 um the undershoot is gone and the drift is under 0.5 %
+   from 0.7 ns.
+
+Attempt 5: step response slowed by the level shift
+   With the level shift the tails follow a 5 % step of ibias within 14 ns at
+   tt but are still moving 24 ns after it at slow_cold, where the step bench
+   fails its end-of-run check. At 1.08 V the replica collector sits about
+   0.82 V high, above the cascode gate line plus a threshold, so the cascode
+   sources run out of saturation and their current follows the bypassed
+   cascode gate line, which settles over tens of nanoseconds. Shift resistors
+   of 0.75 to 7.5 kohm, shift capacitors of 0.94 to 4 pF, a 20 uA shift
+   current, a shift sink whose gate lags ibias, and smaller tail sources all
+   left the slow_cold step unsettled; without the shift it settled in
+   14.1 ns. These runs were step benches at slow_cold on copies of the
+   circuit, not committed. The attempt was not kept.
+
+Attempt 5: AM-to-PM null moved by the tail drain
+   Narrowing the tail from 200 to 160 um removed part of the common-emitter
+   capacitance in high linearity, and the slow_cold phase error rose from
+   +0.51 to +0.82 degrees. The fixed 0.13 pF on each common emitter restores
+   it (-0.10 degrees).
+
+I/Q balance budget
+------------------
+
+The I/Q balance rows hold the LO quadrature error at the switch gates
+(phase_error_deg of the quadrature bench) and the I over Q conversion gain
+(gain_imbalance_db of the conversion bench) over the mismatch samples. The
+budget splits the spread of both figures into the kit's own mismatch draws,
+instance by instance, so that the design change can be aimed at the term that
+rules each row.
+
+The bench budget of design/budget.toml (design/budget.py) builds the
+quadrature and conversion decks from the header and netlist that signoff gives
+it, with the core extracted, and runs them on nominal devices and with one
+representative instance moved to +1 and to -1 sigma of its own draw. Half the
+difference of the two runs is the effect of one instance. Parameters that one
+draw moves together are moved in the same run, so their effects add with their
+signs, while the instances of a group, counted in the netlist, add in
+quadrature to the predicted sigma of the mechanism, and the mechanisms add in
+quadrature to the total. The conversion runs put the RF at 1.01 times the LO,
+so that their window holds 100 LO and 101 RF periods as it does at 24 GHz.
+
+.. list-table:: Mechanisms, one sigma of each draw and the representative instance
+   :header-rows: 1
+
+   * - mechanism
+     - devices
+     - draw, one sigma
+     - representative
+   * - buffer_hbt
+     - pair npn13G2 of the LO buffers, Nx=1, ten a side
+     - emitter area 10 % (Nx = 1.1 and 0.9)
+     - xqp1 of each buffer
+   * - buffer_tail_l, buffer_tail_vth
+     - buffer tail sg13_lv_nmos, 160 um / 0.13 um
+     - l 2 nm, delvto 0.86 mV
+     - the tail of each buffer
+   * - tank_shunt
+     - tank shunt rppd, 2 um by 1.21 um
+     - body resistance 1.21 %
+     - xrp of each buffer
+   * - replica_nmos_l, replica_nmos_vth
+     - replica sg13_lv_nmos of bias_gen, 16 um / 0.13 um
+     - l 2 nm, delvto 2.70 mV
+     - xnrepi, xnrepq
+   * - replica_hbt
+     - replica npn13G2, Nx=7
+     - emitter area 10 % (Nx = 7.7 and 6.3)
+     - xqrepi, xqrepq
+   * - shift_hbt
+     - level-shift npn13G2, Nx=1
+     - emitter area 10 %
+     - xqshifti, xqshiftq
+   * - tail_source_l
+     - tail-source sg13_lv_pmos, 144 um / 0.25 um
+     - l 2 nm
+     - xptaili, xptailq
+   * - switch_l, switch_w, switch_vth
+     - extracted switch fingers, 2 um / 0.13 um
+     - l 2 nm, w 4 nm, delvto 7.65 mV
+     - one finger of a main switch of each ring
+   * - coupling_cap
+     - gate coupling cap_cmim, 10 um square
+     - capacitance 0.10 %
+     - one main-gate capacitor of each ring
+   * - gate_rppd
+     - gate rppd, 0.5 um by 20 um
+     - body resistance 0.65 %
+     - one main-gate resistor of each ring
+   * - polyphase_rppd
+     - polyphase rppd, 10 um by 0.885 um
+     - body resistance 0.63 %
+     - the p element of the CR branch (I) and of the RC branch (Q)
+   * - polyphase_cap
+     - polyphase cap_cmim, 12.1 um square
+     - capacitance 0.083 %
+     - the p element of the CR branch (I) and of the RC branch (Q)
+
+The steps follow the kit's mismatch sections. The npn13G2 draw multiplies the
+area of its VBIC element by agauss(1, 0.1) whatever Nx. Nx = 1.1 scales is,
+cjc and cbco linearly, cje and cbeo as Nx^0.975, cjcp as Nx^0.8 and the base
+resistances as Nx^-0.95, and it also moves the substrate network outside the
+element, so it comes close to the draw without equalling it. The tables use
+Nx. With the area of the element itself (BUDGET_HBT=area, set by alter, commit
+2bac1c0) the
+pair HBT reads -0.177 and 0.185 degrees an instance at fast_hot in low power
+against -0.169 and 0.177 degrees with Nx, so Nx reads that term 5 % low (1.146
+against 1.093 degrees). The MOS draws are absolute per instance (2 nm on l, 4
+nm on w, shared by all fingers of one instance) plus delvto = agauss(0, 3.9 mV
+um / sqrt(W L)) over the whole width. Nx, l and w are changed in a renamed
+copy of the block that only the changed placement uses, and delvto is set by
+alter before the run, because the nominal models fix it at zero. An rppd takes
+the sheet, width and length draws of its r3_cmc model (1.5 % um, 0.01 um^1.5
+and 0.01 um^1.5) in quadrature as one step of its body length, and a cap_cmim
+takes 1 % um / sqrt(W L) as a step of its length, which moves its perimeter
+part (about 1 % of it) slightly less.
+
+One representative stands for every instance that symmetry gives the same
+magnitude. The ten pair devices of one side are in parallel, and the fingers
+of the main switches of one ring see the same drive. In high linearity vgx
+sits on the same tap as vgm, so the extra fingers, gate capacitors and gate
+resistors count with the main ones. In low power the extra switches are off,
+and their draws were left out. The full runs below take the p side of each
+buffer and of the polyphase filter for both sides. The budget now groups these
+elements by side as well (commit f53427b), and its n-side runs of the pair
+HBTs are given after the tables.
+
+The tables come from `signoff sim design/budget.toml budget --corner C
+--samples 0 --at flo=23.5e9 --at hl=H --at lo_dbm=P -j 2` on commits 3cbefee
+(fast_hot), 2bac1c0 (slow_cold) and edb6714 (tt), which differ only in options
+that these runs leave unset. The nominal figures equal those of the sign-off
+decks at the same points. Per-instance effects are for one I and one Q
+representative, and sigma is over every instance counted.
+
+.. list-table:: iq_phase_imbalance_high_linearity: phase_error_deg (degrees), +6 dBm LO, 23.5 GHz
+   :header-rows: 1
+
+   * - mechanism
+     - count, I + Q
+     - slow_cold, one instance, I / Q
+     - slow_cold, sigma
+   * - buffer_hbt
+     - 20 + 20
+     - -0.180 / 0.179
+     - 1.134
+   * - buffer_tail_l
+     - 1 + 1
+     - -0.056 / 0.096
+     - 0.111
+   * - buffer_tail_vth
+     - 1 + 1
+     - 0.032 / -0.049
+     - 0.059
+   * - tank_shunt
+     - 2 + 2
+     - -0.052 / 0.056
+     - 0.108
+   * - replica_nmos_l
+     - 1 + 1
+     - 0.071 / -0.107
+     - 0.129
+   * - replica_nmos_vth
+     - 1 + 1
+     - -0.099 / 0.153
+     - 0.182
+   * - replica_hbt
+     - 1 + 1
+     - 0.026 / -0.038
+     - 0.046
+   * - shift_hbt
+     - 1 + 1
+     - -0.014 / 0.027
+     - 0.030
+   * - tail_source_l
+     - 1 + 1
+     - 0.007 / -0.011
+     - 0.013
+   * - switch_l
+     - 64 + 64
+     - -0.009 / 0.009
+     - 0.101
+   * - switch_w
+     - 64 + 64
+     - -0.002 / 0.002
+     - 0.018
+   * - switch_vth
+     - 64 + 64
+     - 0.003 / -0.003
+     - 0.036
+   * - coupling_cap
+     - 8 + 8
+     - -0.001 / 0.001
+     - 0.005
+   * - gate_rppd
+     - 8 + 8
+     - -0.003 / 0.003
+     - 0.012
+   * - polyphase_rppd
+     - 2 + 2
+     - -0.055 / 0.072
+     - 0.128
+   * - polyphase_cap
+     - 2 + 2
+     - -0.006 / 0.009
+     - 0.015
+   * - total
+     -
+     -
+     - 1.181
+   * - nominal
+     -
+     -
+     - 0.824
+
+.. list-table:: iq_phase_imbalance_low_power: phase_error_deg (degrees), 0 dBm LO, 23.5 GHz
+   :header-rows: 1
+
+   * - mechanism
+     - count, I + Q
+     - tt, one instance, I / Q
+     - tt, sigma
+     - fast_hot, one instance, I / Q
+     - fast_hot, sigma
+   * - buffer_hbt
+     - 20 + 20
+     - -0.173 / 0.180
+     - 1.117
+     - -0.169 / 0.177
+     - 1.093
+   * - buffer_tail_l
+     - 1 + 1
+     - -0.193 / 0.192
+     - 0.272
+     - -0.177 / 0.174
+     - 0.248
+   * - buffer_tail_vth
+     - 1 + 1
+     - 0.083 / -0.083
+     - 0.117
+     - 0.082 / -0.082
+     - 0.115
+   * - tank_shunt
+     - 2 + 2
+     - -0.039 / 0.043
+     - 0.082
+     - -0.033 / 0.036
+     - 0.070
+   * - replica_nmos_l
+     - 1 + 1
+     - 0.200 / -0.200
+     - 0.283
+     - 0.181 / -0.180
+     - 0.255
+   * - replica_nmos_vth
+     - 1 + 1
+     - -0.260 / 0.260
+     - 0.367
+     - -0.250 / 0.249
+     - 0.353
+   * - replica_hbt
+     - 1 + 1
+     - 0.026 / -0.026
+     - 0.037
+     - 0.020 / -0.021
+     - 0.029
+   * - shift_hbt
+     - 1 + 1
+     - -0.018 / 0.018
+     - 0.026
+     - -0.010 / 0.008
+     - 0.013
+   * - tail_source_l
+     - 1 + 1
+     - 0.030 / -0.030
+     - 0.042
+     - 0.040 / -0.039
+     - 0.056
+   * - switch_l
+     - 32 + 32
+     - -0.007 / 0.006
+     - 0.051
+     - -0.006 / 0.006
+     - 0.050
+   * - switch_w
+     - 32 + 32
+     - -0.002 / 0.002
+     - 0.012
+     - -0.002 / 0.001
+     - 0.012
+   * - switch_vth
+     - 32 + 32
+     - 0.003 / -0.003
+     - 0.025
+     - 0.003 / -0.003
+     - 0.024
+   * - coupling_cap
+     - 4 + 4
+     - -0.001 / 0.001
+     - 0.004
+     - -0.002 / 0.001
+     - 0.004
+   * - gate_rppd
+     - 4 + 4
+     - -0.003 / 0.003
+     - 0.008
+     - -0.003 / 0.002
+     - 0.008
+   * - polyphase_rppd
+     - 2 + 2
+     - -0.052 / 0.076
+     - 0.130
+     - -0.055 / 0.080
+     - 0.137
+   * - polyphase_cap
+     - 2 + 2
+     - -0.004 / 0.008
+     - 0.013
+     - -0.004 / 0.009
+     - 0.014
+   * - total
+     -
+     -
+     - 1.257
+     -
+     - 1.221
+   * - nominal
+     -
+     -
+     - -0.522
+     -
+     - -2.400
+
+.. list-table:: iq_gain_imbalance_low_power: gain_imbalance_db (dB), 0 dBm LO, LO at 23.5 GHz
+   :header-rows: 1
+
+   * - mechanism
+     - count, I + Q
+     - tt, one instance, I / Q
+     - tt, sigma
+     - fast_hot, one instance, I / Q
+     - fast_hot, sigma
+   * - buffer_hbt
+     - 20 + 20
+     - -0.0024 / 0.0028
+     - 0.0168
+     - -0.0016 / 0.0015
+     - 0.0100
+   * - buffer_tail_l
+     - 1 + 1
+     - 0.0744 / -0.0735
+     - 0.1046
+     - 0.0737 / -0.0687
+     - 0.1008
+   * - buffer_tail_vth
+     - 1 + 1
+     - -0.0310 / 0.0306
+     - 0.0435
+     - -0.0329 / 0.0308
+     - 0.0451
+   * - tank_shunt
+     - 2 + 2
+     - 0.0150 / -0.0146
+     - 0.0296
+     - 0.0171 / -0.0160
+     - 0.0332
+   * - replica_nmos_l
+     - 1 + 1
+     - -0.0749 / 0.0740
+     - 0.1052
+     - -0.0726 / 0.0673
+     - 0.0990
+   * - replica_nmos_vth
+     - 1 + 1
+     - 0.0975 / -0.0964
+     - 0.1371
+     - 0.1007 / -0.0935
+     - 0.1374
+   * - replica_hbt
+     - 1 + 1
+     - -0.0084 / 0.0083
+     - 0.0118
+     - -0.0065 / 0.0056
+     - 0.0086
+   * - shift_hbt
+     - 1 + 1
+     - 0.0065 / -0.0065
+     - 0.0092
+     - 0.0031 / -0.0020
+     - 0.0037
+   * - tail_source_l
+     - 1 + 1
+     - -0.0111 / 0.0110
+     - 0.0157
+     - -0.0159 / 0.0148
+     - 0.0217
+   * - switch_l
+     - 32 + 32
+     - 0.0003 / -0.0003
+     - 0.0024
+     - 0.0004 / -0.0003
+     - 0.0029
+   * - switch_w
+     - 32 + 32
+     - 0.0001 / -0.0001
+     - 0.0010
+     - 0.0001 / -0.0001
+     - 0.0011
+   * - switch_vth
+     - 32 + 32
+     - -0.0033 / 0.0030
+     - 0.0251
+     - -0.0040 / 0.0031
+     - 0.0286
+   * - coupling_cap
+     - 4 + 4
+     - 0.0001 / -0.0001
+     - 0.0003
+     - 0.0001 / -0.0001
+     - 0.0004
+   * - gate_rppd
+     - 4 + 4
+     - 0.0001 / -0.0001
+     - 0.0002
+     - 0.0001 / -0.0001
+     - 0.0002
+   * - polyphase_rppd
+     - 2 + 2
+     - 0.0009 / 0.0022
+     - 0.0033
+     - 0.0015 / 0.0019
+     - 0.0034
+   * - polyphase_cap
+     - 2 + 2
+     - 0.0003 / 0.0002
+     - 0.0005
+     - 0.0004 / 0.0001
+     - 0.0006
+   * - total
+     -
+     -
+     - 0.2121
+     -
+     - 0.2085
+   * - nominal
+     -
+     -
+     - -0.0517
+     -
+     - -0.3163
+
+In high linearity the budget at slow_cold predicts a gain imbalance sigma of
+0.093 dB, ruled by the replica threshold (0.055 dB) and the pair HBTs (0.045
+dB). At tt in high linearity only the pair HBTs were run (-0.175 and 0.181
+degrees an instance, 1.127 degrees over the 40, nominal -0.41 degrees, commit
+3cbefee with BUDGET_ONLY). The runs at fast_hot in high linearity and at
+slow_cold in low power were not made, and `make budget` runs all six points.
+
+With the n side of each buffer as a group of its own (BUDGET_ONLY=buffer_hbt,
+commit f53427b) the pair HBTs read -0.168 (I n), -0.169 (I p), 0.166 (Q n) and
+0.177 (Q p) degrees an instance at fast_hot in low power, 1.074 degrees over
+the 40 against 1.093 degrees from the p side alone. At slow_cold in high
+linearity they read -0.178, -0.180, 0.167 and 0.179 degrees (1.112 against
+1.134 degrees), and at tt in low power -0.172, -0.174, 0.168 and 0.180 degrees
+(1.095 against 1.117 degrees). The two sides agree within 7 %, and the p side
+alone reads the term 2 % high.
+
+The predictions are set against 30 fixed-seed samples of the sign-off decks at
+the same points (`signoff sim signoff/mixer.toml quadrature --corner C
+--samples 30 --at flo=23.5e9 --at hl=H --at lo_dbm=P -j 2` with the decks
+of commit 3038868, and the conversion bench with `--at frf=23.735e9` as well).
+The measured sigma is a third of the 3 sigma that signoff prints, with an
+uncertainty of about 13 % for 30 samples.
+
+.. list-table:: Predicted against measured sigma, 23.5 GHz
+   :header-rows: 1
+
+   * - point
+     - figure
+     - nominal
+     - predicted sigma
+     - measured mean
+     - measured sigma
+     - measured over predicted
+   * - tt, high linearity
+     - phase_error_deg
+     - -0.410
+     - 1.127 (pair HBTs only)
+     - -0.454
+     - 1.337
+     -
+   * - tt, low power
+     - phase_error_deg
+     - -0.522
+     - 1.257
+     - -0.643
+     - 1.423
+     - 1.13
+   * - tt, low power
+     - gain_imbalance_db
+     - -0.0517
+     - 0.2121
+     - 0.0037
+     - 0.1538
+     - 0.73
+   * - fast_hot, low power
+     - phase_error_deg
+     - -2.400
+     - 1.221
+     - -2.510
+     - 1.384
+     - 1.13
+   * - fast_hot, low power
+     - gain_imbalance_db
+     - -0.3163
+     - 0.2085
+     - -0.2635
+     - 0.1503
+     - 0.72
+   * - slow_cold, high linearity
+     - phase_error_deg
+     - 0.824
+     - 1.181
+     - 0.778
+     - 1.368
+     - 1.16
+
+
+The phase predictions with Nx read 12 to 14 % under the samples. Moving the
+pair HBTs by their element area instead (5 % more, see above) brings them to
+within 8 to 10 %, inside the uncertainty of 30 samples. The three points share
+their seeds, so they are not three independent checks, and the prediction
+stays about a tenth under the samples at each. The draws left out of the
+budget (the mobility factor of every MOS, the extra switches in low power, the
+level-shift sources, the sense resistors and the cascodes) were not run. The
+sign-off's first ten samples of the same seeds read 1.45 and 1.51 degrees, and
+twenty draws outside them gave 1.2 to 1.3 degrees (Design review, Review of
+the whole brief).
+
+The low-power gain prediction is larger than the samples by 38 % at tt and 39
+% at fast_hot, outside that uncertainty, but in the direction that rules out a
+missing mechanism. At fast_hot the quadrature runs of the same samples print
+both tail currents, and their I over Q ratio spreads by 3.7 % against the 4.8
+% that the tail-loop devices give in the budget's own quadrature runs (read
+with benches/measure.py). The gain imbalance of the samples follows that ratio
+with a correlation of 0.96, at 0.039 dB per % against 0.044 dB per % in the
+budget, and what the ratio leaves (0.043 dB) matches the budget's other terms
+(0.045 dB). These seeds draw the eight tail-loop parameters narrow. Twenty
+draws outside them gave 0.21 to 0.22 dB (Design review, Review of the whole
+brief), as the budget does.
+
+The nominal offsets come from the polyphase filter at the passive corners. At
+23.5 GHz the filter's centre lies above the LO at the bcs corners, so the CR
+(I) output is the weaker, and below it at the wcs corners, so the I output is
+the stronger. The nominal phase error follows the split: -2.40 degrees at
+fast_hot and -0.52 degrees at tt in low power, +0.82 degrees at slow_cold and
+-0.41 degrees at tt in high linearity. At fast_hot in low power the sign-off
+of the drawn core in the whole CI run of commit d62cc5d reads -0.98 degrees at
+the buffer inputs, which includes the drawn LO lines. The rest of the
+-2.40 degrees is added between the bases and the gates, where the buffer with
+the weaker input (0.076 against 0.094 V at 24 GHz, see Operating point) limits
+less and its amplitude-dependent base load shifts its phase. The same split
+gives the nominal gain imbalance at 0 dBm, -0.32 dB at fast_hot against -0.05
+dB at tt, because the buffers do not limit fully in low power. The budget's
+runs do not separate the drawing from the split.
+
+The pair HBTs rule the phase rows at every point that was run, with 1.09 to
+1.13 degrees of sigma (Nx) out of 1.18 to 1.26 degrees, 80 to 92 % of the
+variance, so they alone give 3.3 to 3.4 degrees of 3 sigma before the offset.
+The four tail-loop terms (replica threshold and length, tail length and
+threshold) come next in low power, 0.55 degrees together at tt, and weigh less
+in high linearity (0.26 degrees at slow_cold), where the buffers limit harder.
+The polyphase rppd (0.13 degrees), the tank shunts (0.07 to 0.11 degrees) and
+the switch fingers (0.05 to 0.10 degrees for their length) follow. The
+low-power gain row is ruled by the same four tail-loop terms, 0.207 of 0.212
+dB at tt (replica threshold 0.137 dB, replica and tail length 0.105 dB each,
+tail threshold 0.044 dB), all through the I over Q tail ratio. The replica
+nMOS (16 um / 0.13 um) draws 2.7 mV of threshold and both devices draw 1.5 %
+of their length, so a replica and tail of larger W L and longer L reduce the
+gain spread, while the phase spread needs a smaller per-instance effect of the
+pair HBTs on the tank (Design review, Review of the plan for the balance work,
+Y1) or a smaller offset.
+
 Missed limits and attempts
 --------------------------
 
@@ -881,6 +1858,26 @@ range_switch_settling rows (met)
    ranges on commit aecb716. These runs
    used the rangeswitch bench of each commit. The ladder adds about 1.1 mW.
 
+Attempt 5 of this work (not committed)
+   The circuit of the attempt drew the tail and replica at 0.2 um, shifted
+   the replica collector 0.15 V above the gate line, gave the low-power gates
+   a tap 50 mV higher and the low-power tails 1.28 times the high-linearity
+   ones, and added the range-switched common-emitter capacitance (Common-
+   emitter capacitance), with the tank shunt at 172 ohm. Its whole `.ci/run`
+   on a clean clone with an empty HOME (commit e2d256a of the working tree,
+   185 min of user CPU time, 33 min on 8 cores) met all three locked balance
+   rows: phase 3 sigma +3.55 / -3.53 degrees in high linearity and +3.89 /
+   -3.78 degrees in low power (23.5 GHz), low-power gain +0.32 / -0.33 dB,
+   and the slow_hot rows. It broke rows that the committed circuit meets:
+   vce_max read 1.58 V in the low-power range driven at +6 dBm, because the
+   3 pF common-emitter capacitance runs the pair near class B there; the
+   tails did not settle after a range change or, at slow_cold, after an ibias
+   step (Design failures, attempt 5), so the rangeswitch rows and
+   tail_step_settling gave no figure; and collector_swing_low_power read
+   0.346 V at slow_hot. It was therefore not committed. The capacitance must
+   depend on the LO drive rather than on hl alone, and the level shift must
+   leave the cascoded sources in saturation at 1.08 V, before it can be used.
+
 Open items
 ----------
 
@@ -890,8 +1887,9 @@ Open items
   -5.36 dB, so a trap at twice the LO frequency on the collectors could take
   back about 0.5 dB. It was not tried on the circuit.
 - The bias settles slowly after power-up: at slow_cold and 1.32 V the tail
-  current is 4.24 mA 30 ns after the ramp and still rising, so the powerup
-  bench ends before its steady state (see Design failures).
+  current is 4.24 mA 30 ns after the ramp and still rising, and the highest
+  Vce reaches its steady value 53 to 64 ns after the ramp starts (see Design
+  failures and Run time).
 - The buffer input at 0 dBm LO is 0.065 to 0.081 V, below the 0.08 V of the
   plan's window at most corners, because the ten HBTs a side load the
   polyphase outputs.
@@ -902,5 +1900,3 @@ Open items
   keep more than 4 dB of margin and the model's IIP3 4.7 dB at slow_hot.
 - vce_max is judged on nominal devices. Its worst case falls at the LO start,
   and mismatch samples of it were not run on this commit.
-- The polyphase filter is drawn mirror-symmetric about the LO channel axis
-  rather than point-symmetric.

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any design work by reviewers who read only the
 requirements and the plan and worked each case by hand. A second review of the
 plan added cases R1 to R5, the review of the first circuit V1 to V8, and the
-review of the plan for the corners and the drawn core W1 to W5. The table keeps
+review of the plan for the corners and the drawn core W1 to W5, the review of
+the whole brief X1 to X6 and the review of the plan for the balance work Y1 to
+Y5. The table keeps
 each finding with its failing case, its severity, the fix that was applied to
 the plan or the circuit, and the test or run that covers it. A result is given
 only where that run was made. "The runs of this commit" are `signoff sim
@@ -338,3 +340,88 @@ degrees, 0.01 dB and 2 mV of them, and gives the model's figures.
      - model bench, every corner: balun ratio 0.742 in the model against
        0.738 on transistors at tt, cg_error_db +0.035 to +0.045 dB (design
        notes, Model).
+   * - X1
+     - The three I/Q balance rows miss: phase 3 sigma 5.71 degrees (high
+       linearity, slow_cold) and -6.45 degrees (low power, fast_hot), low-power
+       gain -0.70 dB (fast_hot), with nominal offsets up to -2.1 degrees and
+       -0.42 dB at the passive corners.
+     - serious
+     - Budget per mechanism first (design notes, I/Q balance budget). The
+       polyphase filter is drawn point-symmetric with its branches balanced.
+       Attempt 5 (design notes, Missed limits and attempts) met the three
+       rows but broke vce_max and the settling rows, and is not committed.
+     - the three rows stay listed in signoff/pending; attempt 5 is recorded
+       with its whole run in the design notes.
+   * - X2
+     - The halved-shunt fault patch leaves the old resistance in the comment
+       of the patched line.
+     - moderate
+     - The comment of the patched line gives the 99 ohm of the patched
+       device.
+     - faults of signoff/mixer.toml in the whole run named in the README.
+   * - X3
+     - The powerup bench ends while the tails still rise, so the bias turn-on
+       time of a duty-cycled receiver is unknown.
+     - moderate
+     - An LO-off turnon bench without the LO's step cap and a row
+       turn_on_time, at most 1 us, in both ranges at every corner.
+     - turnon bench, every corner: 28.6 to 37.5 ns on commit 4915b76, and the
+       figures of the whole run in the README.
+   * - X4
+     - vce_max is judged on nominal devices only.
+     - moderate
+     - Recorded once over the ten sign-off samples at slow_cold.
+     - quadrature bench at slow_cold with ten samples (design notes, Missed
+       limits and attempts).
+   * - X5
+     - The IF DC offset with the LO alone is not printed.
+     - moderate
+     - The quadrature bench prints if_dc_i_mv and if_dc_q_mv, the window
+       means of the differential IF voltages. No limit.
+     - quadrature bench over the samples of the whole run, in the datasheet.
+   * - X6
+     - The layout plot has no scale.
+     - minor
+     - A 20 um scale bar under the drawing.
+     - doc/plots/core_layout.png, drawn by `make layout-plot`.
+   * - Y1
+     - Added matched tank capacitance does not help, since the phase from a
+       collector capacitance draw is omega Rp delta C.
+     - serious
+     - A tank of 0.75 times the Rp with 5.9 mA tails took
+       the phase sigma at tt from 0.96 to 0.77 degrees (30 samples), but its
+       highest Vce reached 1.40 V at slow_cold and its low-power tails 7 mA,
+       so it was not kept.
+     - budget and 30-sample runs (design notes, Missed limits and attempts).
+   * - Y2
+     - More drive at 0 dBm through the balun or the filter raises the
+       high-linearity drive by the same factor.
+     - serious
+     - No drive step. Attempt 5 gave the low-power range its own gate tap and
+       common-emitter capacitance instead, and was not committed.
+     - weakest low-power vb, strongest high-linearity vb and forward Vbc of
+       each attempt in the design notes.
+   * - Y3
+     - Perturbing capacitance and offset one by one misreads the correlated
+       draw of one HBT instance, and ten samples give a sigma within about
+       25 %.
+     - serious
+     - The budget moves each instance by the kit's own parameters (Nx, l, w,
+       delvto) and adds the effects of one instance with their signs. Each
+       attempt was checked on 30 samples.
+     - design notes, I/Q balance budget and Missed limits and attempts.
+   * - Y4
+     - A tail target of its own per range leaves the range change, the core
+       servo and the stability offsets at the old point.
+     - serious
+     - The committed circuit keeps one tail target. Rows
+       range_switch_tail_settling_* hold the tails after both edges. Attempt 5
+       ran the low-power tails 1.28 times higher, with its own tail row, servo
+       target and stability offsets, and was not committed.
+     - the rows in the whole run named in the README.
+   * - Y5
+     - 236 CPU minutes cannot pass CI's cut on a 2-core machine.
+     - serious
+     - Quadrature window of 12 LO periods from 0.7 ns, conversion window from
+       0.7 ns. The powerup run was lengthened to 45 ns to reach its peak.
+     - CPU time of the whole run (design notes, Run time).

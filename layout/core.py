@@ -19,11 +19,20 @@ FEED_W = 1.0
 BIAS_W = 0.6
 COLUMN_GAP = 1.0
 CENTRE_GAP = 5.0
+FILTER_COLUMN_GAP = 2.0
+FILTER_ROW_GAP = 3.0
+FILTER_SHIELD_W = 1.64
+# q outputs get an M1 pad that makes up for the substrate capacitance of the
+# i bottom plates
+FILTER_TRIM_H = 8.5
 
 # lo channel between the two rows of coupling capacitors, from the north;
 # each lo line sits between its partner and a vss shield, so no i line
 # runs beside a q line
 LO_LINES = ["vss", "cip", "cin", "vss", "cqp", "cqn", "vss"]
+# east ends run on past the last tongue, so that both lines of a pair carry
+# the same wiring capacitance
+LO_TRIM = {"cip": 0.45, "cin": 0.0, "cqp": 0.0, "cqn": 1.6}
 
 # each row, from west to east: quad, switch, device, with the mains west
 # of the centre gap and the extras east of it
@@ -243,76 +252,101 @@ for net, x in (("rfp", gap_west + 1.7), ("rfn", gap_west + 3.3)):
     via(x + FEED_W / 2, -south, "m2", "m3")
     label("m2", net, x + FEED_W / 2, 0)
 
+# polyphase filter west of the lo lines, point-symmetric about its centre:
+# ip over qp in the west column, in under qn turned half a turn in the east
+# column. Each q plate faces the i plate of the other lo line across the open
+# gap between the columns, and that coupling cancels the one to its own lo
+# line through its series resistor. A vss shield on TopMetal1 in the gap
+# between the rows screens each q plate from the i plate of its own lo line,
+# and vbb runs under it.
+fplate = extent(filter_cap, "m5")[0]
+ftop = extent(filter_cap, "tm1")[0]
+rotated = pya.DTrans(pya.DTrans.R90)
+heads = sorted(extent(filter_resistor, "m1", rotated), key=lambda b: b.left)
+row_y = FILTER_ROW_GAP / 2 + fplate.height() / 2
+span = FILTER_COLUMN_GAP / 2 + fplate.width() + 3.2 + heads[1].right - heads[0].left + 4.5 + 0.5
+filter_x = lo_west - 3.0 - span
+filter_west = filter_x - span
+cap_east = filter_x - FILTER_COLUMN_GAP / 2
+cap_west = cap_east - fplate.width()
+resistor_dx = cap_west - 3.2 - heads[1].right
+lop_x = resistor_dx + heads[0].left - 2.5
+vbb_x = lop_x - 2.0
+
+
+class Half:
+    """One column of the filter; the n side is the p side turned about the filter centre."""
+
+    def __init__(self, side):
+        self.side = side
+        self.trans = pya.DTrans() if side == "p" else pya.DTrans(pya.DTrans.R180, 2 * filter_x, 0)
+
+    def box(self, name, x1, y1, x2, y2):
+        top.shapes(layer(name)).insert(pya.DBox(x1, y1, x2, y2).transformed(self.trans))
+
+    def via(self, x, y, bottom, upper):
+        point = self.trans * pya.DPoint(x, y)
+        via(point.x, point.y, bottom, upper)
+
+    def label(self, name, stem, x, y):
+        point = self.trans * pya.DPoint(x, y)
+        label(name, stem + self.side, point.x, point.y)
+
+    def unit(self, y):
+        cap_trans = pya.DTrans(cap_west - fplate.left, y - fplate.center().y)
+        res_y = y - heads[0].center().y
+        res_trans = pya.DTrans(pya.DTrans.R90, resistor_dx, res_y)
+        top.insert(pya.DCellInstArray(filter_cap.cell_index(), self.trans * cap_trans))
+        top.insert(pya.DCellInstArray(filter_resistor.cell_index(), self.trans * res_trans))
+        return (heads[0].moved(resistor_dx, res_y), heads[1].moved(resistor_dx, res_y),
+                fplate.transformed(cap_trans), ftop.transformed(cap_trans))
+
+
+for half in (Half("p"), Half("n")):
+    # cr unit: lo on the top plate, bottom plate to the east head, vbb on the west head
+    west, east, plate, upper = half.unit(row_y)
+    half.box("m5", east.left, row_y - 1.0, plate.left + 0.5, row_y + 1.0)
+    half.via(east.center().x, row_y, "m1", "m5")
+    half.label("m1", "bi", east.center().x, row_y + 2.0)
+    half.via(west.center().x, row_y, "m1", "m3")
+    half.box("m3", vbb_x - 0.5, row_y - 0.4, west.center().x, row_y + 0.4)
+    half.box("m3", vbb_x - 0.5, -BIAS_W / 2, vbb_x + 0.5, row_y + 0.4)
+    half.box("m3", vbb_x - 0.5, -BIAS_W / 2, filter_x, BIAS_W / 2)
+    stack = row_y + fplate.height() / 2 + 1.6
+    half.box("tm1", upper.center().x - 0.82, upper.center().y, upper.center().x + 0.82, stack)
+    half.via(upper.center().x, stack, "m2", "tm1")
+    half.box("m2", lop_x - 0.5, stack - 0.4, upper.center().x, stack + 0.4)
+    half.box("m2", lop_x - 0.5, -row_y - 0.4, lop_x + 0.5, stack)
+    half.label("m2", "lo", lop_x, stack)
+
+    # rc unit: lo on the west head, east head to the top plate, bottom plate to vss in the row gap
+    west, east, plate, upper = half.unit(-row_y)
+    half.box("tm1", east.center().x - 0.82, -row_y - 0.82, upper.left + 1.0, -row_y + 0.82)
+    half.via(east.center().x, -row_y, "m1", "tm1")
+    half.label("m1", "bq", east.center().x, -row_y + 2.0)
+    half.box("m1", east.left, -row_y - FILTER_TRIM_H / 2, plate.left - 0.5, -row_y + FILTER_TRIM_H / 2)
+    half.via(west.center().x, -row_y, "m1", "m2")
+    half.box("m2", lop_x - 0.5, -row_y - 0.4, west.center().x, -row_y + 0.4)
+    half.box("m5", plate.center().x - 1.0, plate.top - 0.5, plate.center().x + 1.0, 0.6)
+    half.via(plate.center().x, 0, "m5", "tm1")
+label("m3", "vbb", filter_x, 0)
+
+# vss shield on TopMetal1 along the row gap, fed from the middle lo shield
+filter_east = 2 * filter_x - filter_west
+box("tm1", filter_west, -FILTER_SHIELD_W / 2, filter_east + 1.5, FILTER_SHIELD_W / 2)
+via(filter_east + 1.0, 0, "m4", "tm1")
+
 # lo lines and shields
 for k, net in enumerate(LO_LINES):
     y = lo_y[k]
     if net == "vss":
-        west = lo_west - 3.0 - extent(filter_cap, "m5")[0].width() / 2 - 1.0 if y == 0 else lo_west
+        west = filter_east if y == 0 else lo_west
         box("m4", west, y - LO_W / 2, vss_x + 0.4, y + LO_W / 2)
         via(vss_x, y, "m2", "m4")
     else:
-        box("m4", lo_west, y - LO_W / 2, lo_east, y + LO_W / 2)
+        box("m4", lo_west, y - LO_W / 2, lo_east + LO_TRIM[net], y + LO_W / 2)
         label("m4", net, lo_west + 0.5, y)
 box("m2", vss_x - 0.4, -vss_y[1], vss_x + 0.4, vss_y[1])
-
-# polyphase filter west of the lo lines, mirrored about the channel:
-# cip, cqp, cqn, cin from the north, each resistor beside its capacitor
-fplate = extent(filter_cap, "m5")[0]
-ftop = extent(filter_cap, "tm1")[0]
-pitch = fplate.height() + 2.0
-cap_east = lo_west - 3.0
-cap_west = cap_east - fplate.width()
-rotated = pya.DTrans(pya.DTrans.R90)
-heads = sorted(extent(filter_resistor, "m1", rotated), key=lambda b: b.left)
-body = pya.DBox(heads[0].right, heads[0].bottom, heads[1].left, heads[0].top)
-resistor_east = cap_west - 3.2
-resistor_dx = resistor_east - heads[1].right
-lop_x = resistor_dx + heads[0].left - 2.5
-vbb_x = lop_x - 2.0
-
-for index, (cap_name, res_name) in enumerate((("ip", "ip"), ("qp", "qp"))):
-    for sign, side in ((1, "p"), (-1, "n")):
-        name = lambda stem: stem[:-1] + side
-        y = sign * (1.5 - index) * pitch
-        cap_trans = pya.DTrans(pya.DTrans.M0 if sign < 0 else pya.DTrans.R0, cap_west - fplate.left, y - sign * fplate.center().y)
-        top.insert(pya.DCellInstArray(filter_cap.cell_index(), cap_trans))
-        res_y = y - heads[0].center().y
-        top.insert(pya.DCellInstArray(filter_resistor.cell_index(),
-                                      pya.DTrans(pya.DTrans.R90, resistor_dx, res_y)))
-        west = heads[0].moved(resistor_dx, res_y)
-        east = heads[1].moved(resistor_dx, res_y)
-        plate = fplate.transformed(cap_trans)
-        upper = ftop.transformed(cap_trans)
-        if cap_name == "ip":
-            # b_ip: bottom plate to the resistor's east head; lo_p on the top plate
-            box("m5", east.left, y - 1.0, plate.left + 0.5, y + 1.0)
-            via(east.center().x, y, "m1", "m5")
-            label("m1", name("bip"), east.center().x, y + 2.0)
-            vbb_trans = west.center()
-            via(vbb_trans.x, y, "m1", "m3")
-            box("m3", vbb_x - 0.5, y - 0.4, vbb_trans.x, y + 0.4)
-            stack = sign * (abs(y) + fplate.height() / 2 + 1.6)
-            box("tm1", upper.center().x - 0.82, min(sign * abs(upper.center().y), stack), upper.center().x + 0.82,
-                max(sign * abs(upper.center().y), stack))
-            via(upper.center().x, stack, "m2", "tm1")
-            lo_end = y - sign * pitch
-            box("m2", lop_x - 0.5, min(stack, lo_end), lop_x + 0.5, max(stack, lo_end))
-            box("m2", lop_x - 0.5, stack - 0.4, upper.center().x, stack + 0.4)
-            label("m2", "lop" if side == "p" else "lon", lop_x, stack)
-        else:
-            # b_qp: top plate to the east head; lo_p on the west head; bottom plate to vss
-            box("tm1", east.center().x - 0.82, y - 0.82, upper.left + 1.0, y + 0.82)
-            via(east.center().x, y, "m1", "tm1")
-            label("m1", name("bqp"), east.center().x, y + 2.0)
-            via(west.center().x, y, "m1", "m2")
-            box("m2", lop_x - 0.5, y - 0.4, west.center().x, y + 0.4)
-    if cap_name == "ip":
-        box("m3", vbb_x - 0.5, -1.5 * pitch - 0.4, vbb_x + 0.5, 1.5 * pitch + 0.4)
-        label("m3", "vbb", vbb_x, 0)
-
-# filter ground: the q bottom plates joined across the channel and dropped to vss
-box("m5", cap_west + fplate.width() / 2 - 2.0, -0.5 * pitch, cap_west + fplate.width() / 2 + 2.0, 0.5 * pitch)
-via(cap_west + fplate.width() / 2, 0, "m4", "m5")
 
 os.makedirs("build/gds", exist_ok=True)
 layout.write(os.environ.get("CORE_GDS", "build/gds/core.gds"))

@@ -123,7 +123,8 @@ def test_conversion_without_if_prints_zero_quadrature(tmp_path):
     assert figures["cg_db"] == pytest.approx(-60.0, abs=0.5)
 
 
-def quadrature_case(folder, lead_deg, vce, tails, lo_dbm=6.0):
+def quadrature_case(folder, lead_deg, vce, tails, lo_dbm=6.0, if_dc=(1.5e-3, -0.8e-3), base_lead_deg=93.0,
+                    collector_lead_deg=88.0):
     start, stop = 0.5e-9, 0.5e-9 + 24 / FLO
     time = uneven_time(stop + 5e-12)
     ramp = np.clip(time / 1e-9, 0, 1)
@@ -134,10 +135,12 @@ def quadrature_case(folder, lead_deg, vce, tails, lo_dbm=6.0):
         "rf_port": cosine(time, 1e-3, FLO, 0),
         "coll_ip": cosine(time, 0.38, FLO, 0) + 1.2,
         "coll_in": cosine(time, 0.36, FLO, 180) + 1.2,
+        "coll_qp": cosine(time, 0.37, FLO, -collector_lead_deg) + 1.2,
+        "coll_qn": cosine(time, 0.37, FLO, 180 - collector_lead_deg) + 1.2,
         "gsingle_ip": cosine(time, 0.31, FLO, 0) + 0.8,
         "gsingle_in": cosine(time, 0.33, FLO, 180) + 0.8,
-        "vb_ip": cosine(time, 0.12, FLO, 90) + 0.95,
-        "vb_in": cosine(time, 0.10, FLO, 270) + 0.95,
+        "vb_ip": cosine(time, 0.12, FLO, base_lead_deg) + 0.95,
+        "vb_in": cosine(time, 0.10, FLO, 180 + base_lead_deg) + 0.95,
         "vb_qp": cosine(time, 0.09, FLO, 0) + 0.95,
         "vb_qn": cosine(time, 0.14, FLO, 180) + 0.95,
         "vce_a": vce[0] * ramp,
@@ -147,6 +150,8 @@ def quadrature_case(folder, lead_deg, vce, tails, lo_dbm=6.0):
         "tailvds_q": 0.15 + 0.05 * np.cos(4 * math.pi * FLO * time),
         "tailid_i": tails[0] * (1 + 0.02 * (time - start) / (stop - start)),
         "tailid_q": tails[1] * (1 - 0.01 * (time - start) / (stop - start)),
+        "if_i": if_dc[0] + cosine(time, 4e-3, FLO, 30) + cosine(time, 1e-3, 2 * FLO, 0),
+        "if_q": if_dc[1] + cosine(time, 3e-3, FLO, 120) + 0.5 * if_dc[1] * np.clip(start - time, 0, None) / start,
     }
     write_table(folder / "quadrature.txt", columns)
     write_params(
@@ -162,12 +167,18 @@ def test_quadrature_figures(tmp_path):
     # 1 mV into 50 ohm is 10 nW, -50 dBm
     assert figures["lo_rf_isolation_db"] == pytest.approx(56.0, abs=0.05)
     assert figures["vce_max_v"] == pytest.approx(1.4, abs=1e-6)
+    # bases: i 0.22 v leading q 0.23 v by 93 degrees; collectors: i leading q by 88 degrees
+    assert figures["base_phase_error_deg"] == pytest.approx(3.0, abs=0.05)
+    assert figures["base_split_db"] == pytest.approx(20 * math.log10(0.22 / 0.23), abs=0.005)
+    assert figures["collector_phase_error_deg"] == pytest.approx(-2.0, abs=0.05)
     assert figures["a_v"] == pytest.approx(0.37, abs=1e-3)
     assert figures["a_g_v"] == pytest.approx(0.31, abs=1e-3)
     assert figures["vb_min_v"] == pytest.approx(0.09, abs=1e-3)
     assert figures["vb_max_v"] == pytest.approx(0.14, abs=1e-3)
     assert figures["vbc_max_v"] == pytest.approx(0.3, abs=2e-3)
     assert figures["tail_vds_min_v"] == pytest.approx(0.12, abs=1e-3)
+    assert figures["if_dc_i_mv"] == pytest.approx(1.5, abs=0.01)
+    assert figures["if_dc_q_mv"] == pytest.approx(-0.8, abs=0.01)
     assert repeated["tail_ma"] == pytest.approx([4.4 * 1.01, 4.6 * 0.995], abs=1e-4)
     # a 2 % ramp across the window moves the last quarter 1.5 % above the first
     assert repeated["tail_drift_pct"][0] == pytest.approx(100 * (1.0175 / 1.0025 - 1), abs=1e-3)
@@ -175,8 +186,13 @@ def test_quadrature_figures(tmp_path):
 
 
 def test_quadrature_worst_in_the_other_order(tmp_path):
-    quadrature_case(tmp_path, lead_deg=87.0, vce=(1.42, 1.1), tails=(4.6e-3, 4.3e-3), lo_dbm=0.0)
+    quadrature_case(tmp_path, lead_deg=87.0, vce=(1.42, 1.1), tails=(4.6e-3, 4.3e-3), lo_dbm=0.0,
+                    if_dc=(-0.3e-3, 2.2e-3), base_lead_deg=88.5, collector_lead_deg=91.0)
     figures, repeated = measure.quadrature(tmp_path)
+    assert figures["base_phase_error_deg"] == pytest.approx(-1.5, abs=0.05)
+    assert figures["collector_phase_error_deg"] == pytest.approx(1.0, abs=0.05)
+    assert figures["if_dc_i_mv"] == pytest.approx(-0.3, abs=0.01)
+    assert figures["if_dc_q_mv"] == pytest.approx(2.2, abs=0.01)
     assert figures["phase_error_deg"] == pytest.approx(-3.0, abs=0.05)
     assert figures["lo_rf_isolation_db"] == pytest.approx(50.0, abs=0.05)
     assert figures["vce_max_v"] == pytest.approx(1.42, abs=1e-6)
@@ -235,7 +251,7 @@ def settling_step(time, start, before, after, tau):
     return np.where(time < start, before, after + (before - after) * np.exp(-(time - start) / tau))
 
 
-def rangeswitch_case(folder, taus, vce=(1.3, 1.4)):
+def rangeswitch_case(folder, taus, vce=(1.3, 1.4), tail_taus=(0.5e-9, 0.5e-9, 0.5e-9, 0.5e-9)):
     first, second, stop = 5e-9, 35e-9, 65e-9
     time = np.linspace(0, stop, 26001)
     main_gate = np.where(time < second, settling_step(time, first, 0.80, 0.70, taus[0]),
@@ -245,8 +261,17 @@ def rangeswitch_case(folder, taus, vce=(1.3, 1.4)):
     ramp = np.clip(time / 1e-9, 0, 1)
     columns = {"time": time, "gate_main": main_gate, "gate_extra": extra_gate,
                "vce_a": vce[0] * ramp, "vce_b": vce[1] * ramp}
+    # tails step by 10 % and back, with a ripple at twice the lo that the period means remove
+    ripple = 0.5e-3 * np.cos(4 * math.pi * FLO * time)
+    columns["tailid_i"] = ripple + np.where(
+        time < second, settling_step(time, first, 4.5e-3, 4.95e-3, tail_taus[0]),
+        settling_step(time, second, 4.95e-3, 4.5e-3, tail_taus[1]))
+    columns["tailid_q"] = ripple + np.where(
+        time < second, settling_step(time, first, 4.5e-3, 4.05e-3, tail_taus[2]),
+        settling_step(time, second, 4.05e-3, 4.5e-3, tail_taus[3]))
     write_table(folder / "rangeswitch.txt", columns)
-    write_params(folder / "rangeswitch_params.txt", {"tfirst": first, "tsecond": second, "tstop": stop})
+    write_params(folder / "rangeswitch_params.txt",
+                 {"tfirst": first, "tsecond": second, "tstop": stop, "flo": FLO})
 
 
 def test_rangeswitch_settling_of_known_exponentials(tmp_path):
@@ -286,6 +311,46 @@ def test_rangeswitch_without_parameters_fails(tmp_path):
     rangeswitch_case(tmp_path, (1e-9, 1e-9, 1e-9, 1e-9))
     (tmp_path / "rangeswitch_params.txt").unlink()
     with pytest.raises(measure.MeasureError):
+        measure.rangeswitch(tmp_path)
+
+
+def tail_settling_expected(tau, step):
+    # read at the end of an lo period, so within one period of the exponential's crossing
+    return tau * math.log(step / 0.01) * 1e9
+
+
+def test_rangeswitch_tail_settling_of_known_exponentials(tmp_path):
+    tail_taus = (1e-9, 2e-9, 3e-9, 4e-9)
+    rangeswitch_case(tmp_path, (1e-9, 1e-9, 1e-9, 1e-9), tail_taus=tail_taus)
+    _, repeated = measure.rangeswitch(tmp_path)
+    # i after the first edge, i after the second, q after the first, q after the second
+    steps = (0.1 / 1.1, 0.1 / 1.0, 0.1 / 0.9, 0.1 / 1.0)
+    expected = [tail_settling_expected(tau, step) for tau, step in zip(tail_taus, steps)]
+    assert repeated["tail_settle_ns"] == pytest.approx(expected, abs=0.06)
+
+
+def test_rangeswitch_tail_settling_in_the_other_order(tmp_path):
+    tail_taus = (4e-9, 3e-9, 2e-9, 1e-9)
+    rangeswitch_case(tmp_path, (1e-9, 1e-9, 1e-9, 1e-9), tail_taus=tail_taus)
+    _, repeated = measure.rangeswitch(tmp_path)
+    steps = (0.1 / 1.1, 0.1 / 1.0, 0.1 / 0.9, 0.1 / 1.0)
+    expected = [tail_settling_expected(tau, step) for tau, step in zip(tail_taus, steps)]
+    assert repeated["tail_settle_ns"] == pytest.approx(expected, abs=0.06)
+    assert repeated["tail_settle_ns"][0] > 2 * repeated["tail_settle_ns"][3]
+
+
+def test_rangeswitch_unsettled_tail_fails(tmp_path):
+    rangeswitch_case(tmp_path, (1e-9, 1e-9, 1e-9, 1e-9), tail_taus=(0.5e-9, 0.5e-9, 0.5e-9, 15e-9))
+    with pytest.raises(measure.MeasureError, match="period means not settled"):
+        measure.rangeswitch(tmp_path)
+
+
+def test_rangeswitch_without_a_tail_column_fails(tmp_path):
+    rangeswitch_case(tmp_path, (1e-9, 1e-9, 1e-9, 1e-9))
+    table = measure.read_table(tmp_path / "rangeswitch.txt")
+    del table["tailid_q"]
+    write_table(tmp_path / "rangeswitch.txt", table)
+    with pytest.raises(measure.MeasureError, match="tailid_q"):
         measure.rangeswitch(tmp_path)
 
 
@@ -388,6 +453,70 @@ def test_quadrature_without_base_probes_fails(tmp_path):
     write_table(tmp_path / "quadrature.txt", {name: x for name, x in table.items() if not name.startswith("vb_")})
     with pytest.raises(measure.MeasureError, match="vb_"):
         measure.quadrature(tmp_path)
+
+
+def test_quadrature_without_an_if_column_fails(tmp_path):
+    quadrature_case(tmp_path, lead_deg=90.0, vce=(1.3, 1.4), tails=(4.5e-3, 4.5e-3))
+    table = measure.read_table(tmp_path / "quadrature.txt")
+    del table["if_q"]
+    write_table(tmp_path / "quadrature.txt", table)
+    with pytest.raises(measure.MeasureError, match="if_q"):
+        measure.quadrature(tmp_path)
+
+
+def turnon_case(folder, taus, delays=(20e-9, 20e-9), finals=(4.4e-3, 4.6e-3), stop=1.5e-6, window=0.5e-6):
+    time = np.concatenate((np.linspace(0, 200e-9, 4001), np.linspace(200.5e-9, stop, 2600)))
+    columns = {"time": time}
+    for name, tau, delay, final in zip(("tailid_i", "tailid_q"), taus, delays, finals):
+        # a small bump during the supply ramp, then an exponential rise once the loop wakes up
+        bump = 0.06 * final * np.clip(time / 2e-9, 0, 1) * np.exp(-np.clip(time - 2e-9, 0, None) / 3e-9)
+        rise = final * (1 - np.exp(-np.clip(time - delay, 0, None) / tau))
+        columns[name] = bump + rise
+    write_table(folder / "turnon.txt", columns)
+    write_params(folder / "turnon_params.txt", {"final": window, "tstop": stop})
+
+
+def test_turnon_of_known_exponentials(tmp_path):
+    turnon_case(tmp_path, (4e-9, 2e-9))
+    # the slower tail enters 1 % of its final value tau ln 100 after its delay
+    assert measure.turnon(tmp_path)["turn_on_ns"] == pytest.approx(20 + 4 * math.log(100), abs=0.05)
+
+
+def test_turnon_takes_the_later_tail_in_either_order(tmp_path):
+    turnon_case(tmp_path, (3e-9, 3e-9), delays=(20e-9, 45e-9))
+    assert measure.turnon(tmp_path)["turn_on_ns"] == pytest.approx(45 + 3 * math.log(100), abs=0.05)
+    turnon_case(tmp_path, (6e-9, 3e-9), delays=(20e-9, 10e-9))
+    assert measure.turnon(tmp_path)["turn_on_ns"] == pytest.approx(20 + 6 * math.log(100), abs=0.05)
+
+
+def test_turnon_tail_still_rising_fails(tmp_path):
+    turnon_case(tmp_path, (3e-9, 400e-9))
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        measure.turnon(tmp_path)
+
+
+def test_turnon_dead_tail_fails(tmp_path):
+    turnon_case(tmp_path, (3e-9, 3e-9), finals=(4.4e-3, 0.0))
+    with pytest.raises(measure.MeasureError, match="tailid_q"):
+        measure.turnon(tmp_path)
+
+
+def test_turnon_without_a_tail_column_fails(tmp_path):
+    turnon_case(tmp_path, (3e-9, 3e-9))
+    table = measure.read_table(tmp_path / "turnon.txt")
+    del table["tailid_i"]
+    write_table(tmp_path / "turnon.txt", table)
+    result = run_script("turnon", tmp_path)
+    assert result.returncode == 1
+    assert "tailid_i" in result.stderr
+    assert result.stdout == ""
+
+
+def test_turnon_short_run_fails(tmp_path):
+    turnon_case(tmp_path, (3e-9, 3e-9))
+    write_params(tmp_path / "turnon_params.txt", {"final": 0.5e-6, "tstop": 2e-6})
+    with pytest.raises(measure.MeasureError, match="outside the run"):
+        measure.turnon(tmp_path)
 
 
 def compressed_gain(levels, p1db, small_signal=-6.0):

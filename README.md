@@ -22,6 +22,8 @@ The core (cells/core.spice) holds the polyphase filter and both rings with their
 
 Every figure below comes from the whole `.ci/run` of commit d62cc5d on a clean clone with an empty HOME (mixer SIGNOFF OPEN with 27 of 34 spec items met and every miss listed, core SIGNOFF PASS, both circuit faults and the layout fault caught, 84 tests passed, 28 min 51 s on 8 cores). Commit ff644dd then merged repeated pieces of the model's and the plots' scripts, and its own `.ci/run` on a fresh clone gave the same figures and verdicts (exit 0). In every row that includes the core, the core is simulated from the netlist extracted from layout/core.py (capacitance only) and the LO buffers, bias_gen and the baluns are schematics; the stability rows hold bias_gen and the LO buffers alone, as schematics. The IIP3 and model rows come from the Verilog-A model, fitted at each corner to block runs on the extracted core. Mismatch rows give mean ± 3 sigma of 10 fixed-seed samples. "Met" means met at every corner that the row names. doc/datasheet.rst gives the same figures as minimum, typical and maximum.
 
+The polyphase filter of the core has since been drawn point-symmetric with its branches balanced (doc/design_notes.rst, Drawn core), which moves the nominal phase error at tt from −0.41° to −0.07°; the table below has not been rerun on that drawing.
+
 | row | limit | netlist | tt | worst, where | status |
 |---|---|---|---|---|---|
 | function_typical: Q IF over I IF | 80 to 100° | extracted core | 89.97° | tt only | met |
@@ -108,7 +110,7 @@ apt-get update && apt-get install -y make python3-numpy && make conversion
 apt-get update && apt-get install -y make python3-numpy python3-pytest python3-matplotlib && make test PYTHON=/usr/bin/python3
 ```
 
-The first draws the core and runs the conversion bench at tt in both ranges with the extracted core, and prints its figures. The second runs the tests of the measurement code. `make` draws build/gds/core.gds and compiles model/hohlweg_mixer.va with OpenVAF into build/model/hohlweg_mixer.osdi, which the model bench loads. `make layout-plot` redraws doc/plots/core_layout.png from the drawing, `make signoff` runs the whole sign-off of the mixer and `make quadrature` the quadrature bench at tt. `make sweep-lo-power` and `make sweep-lo-frequency` run the datasheet sweeps at tt, `make two_tone` the full two-tone run on the extracted core beside the model, and `make plots` redraws every plot in doc/plots whose runs exist (the last sign-off run, the sweeps and the two-tone run; it needs python3-matplotlib). `make crossings` runs the crossing corners and `make attribution` the I/Q phase spread by device group. None of these sweeps is part of the sign-off. `.ci/run` installs what it uses, draws the core, runs `signoff run` on every configuration in signoff/, prints signoff/pending and runs the tests.
+The first draws the core and runs the conversion bench at tt in both ranges with the extracted core, and prints its figures. The second runs the tests of the measurement code. `make` draws build/gds/core.gds and compiles model/hohlweg_mixer.va with OpenVAF into build/model/hohlweg_mixer.osdi, which the model bench loads. `make layout-plot` redraws doc/plots/core_layout.png from the drawing, `make signoff` runs the whole sign-off of the mixer and `make quadrature` the quadrature bench at tt. `make sweep-lo-power` and `make sweep-lo-frequency` run the datasheet sweeps at tt, `make two_tone` the full two-tone run on the extracted core beside the model, and `make plots` redraws every plot in doc/plots whose runs exist (the last sign-off run, the sweeps and the two-tone run; it needs python3-matplotlib). `make crossings` runs the crossing corners, `make attribution` the I/Q phase spread by device group and `make budget` the I/Q balance budget by device instance at tt, slow_cold and fast_hot in both ranges. None of these sweeps is part of the sign-off. `.ci/run` installs what it uses, draws the core, runs `signoff run` on every configuration in signoff/, prints signoff/pending and runs the tests.
 
 ## Documents
 
