@@ -319,24 +319,23 @@ def tail_settling_expected(tau, step):
     return tau * math.log(step / 0.01) * 1e9
 
 
-def test_rangeswitch_tail_settling_of_known_exponentials(tmp_path):
-    tail_taus = (1e-9, 2e-9, 3e-9, 4e-9)
-    rangeswitch_case(tmp_path, (1e-9, 1e-9, 1e-9, 1e-9), tail_taus=tail_taus)
-    _, repeated = measure.rangeswitch(tmp_path)
+def tail_settling_checked(folder, tail_taus):
+    rangeswitch_case(folder, (1e-9, 1e-9, 1e-9, 1e-9), tail_taus=tail_taus)
+    _, repeated = measure.rangeswitch(folder)
     # i after the first edge, i after the second, q after the first, q after the second
     steps = (0.1 / 1.1, 0.1 / 1.0, 0.1 / 0.9, 0.1 / 1.0)
     expected = [tail_settling_expected(tau, step) for tau, step in zip(tail_taus, steps)]
     assert repeated["tail_settle_ns"] == pytest.approx(expected, abs=0.06)
+    return repeated["tail_settle_ns"]
+
+
+def test_rangeswitch_tail_settling_of_known_exponentials(tmp_path):
+    tail_settling_checked(tmp_path, (1e-9, 2e-9, 3e-9, 4e-9))
 
 
 def test_rangeswitch_tail_settling_in_the_other_order(tmp_path):
-    tail_taus = (4e-9, 3e-9, 2e-9, 1e-9)
-    rangeswitch_case(tmp_path, (1e-9, 1e-9, 1e-9, 1e-9), tail_taus=tail_taus)
-    _, repeated = measure.rangeswitch(tmp_path)
-    steps = (0.1 / 1.1, 0.1 / 1.0, 0.1 / 0.9, 0.1 / 1.0)
-    expected = [tail_settling_expected(tau, step) for tau, step in zip(tail_taus, steps)]
-    assert repeated["tail_settle_ns"] == pytest.approx(expected, abs=0.06)
-    assert repeated["tail_settle_ns"][0] > 2 * repeated["tail_settle_ns"][3]
+    settle = tail_settling_checked(tmp_path, (4e-9, 3e-9, 2e-9, 1e-9))
+    assert settle[0] > 2 * settle[3]
 
 
 def test_rangeswitch_unsettled_tail_fails(tmp_path):
