@@ -16,7 +16,7 @@ xbufq bq bq cqp cqn ceq vtailq vdd 0 lo_buffer
 xloadi lb lb lip lin lei vtaili vdd 0 lo_buffer
 vriseload lb lbb {rise}
 ecopy lbb 0 vbb 0 1
-xrgload lei vtaili 0 0 sg13_lv_nmos w=16u l=0.13u ng=4
+xrgload lei vtaili 0 0 sg13_lv_nmos w=24u l=0.26u ng=6
 
 * supply, reference current and range pin
 vsupply vdd 0 {vdd}

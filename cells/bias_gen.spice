@@ -72,21 +72,24 @@ xntref tcas ibias ntref vss sg13_lv_nmos w=40u l=0.25u ng=10 ; 100 uA
 xntrefb ntref ibias vss vss sg13_lv_nmos w=5u l=1u ng=10
 xrtcas tref tcas vss rppd w=1u l=5.5u b=0 ; 1.5 kohm
 xccas vdd tcas cap_cmim w=25u l=25u
-xptref tsrc tref vdd vdd sg13_lv_pmos w=32.6u l=0.25u ng=8 ; 4.42 to 1 centres the tails over the corners
-xptrefc tref tcas tsrc vdd sg13_lv_pmos w=32.6u l=0.25u ng=8
+xptref tsrc tref vdd vdd sg13_lv_pmos w=22.8u l=0.18u ng=8 ; 8.95 to 1 centres the tails over the corners; same length as the sources
+xptrefc tref tcas tsrc vdd sg13_lv_pmos w=22.8u l=0.18u ng=8
 
 * the tail source gates lag tref, so the replica path is up before vtail can
 * rise and the tails never run away at power-up
 xrptail tref ptail vss rppd w=1u l=6u b=0
 xcptail vdd ptail cap_cmim w=15u l=15u
-xptaili si ptail vdd vdd sg13_lv_pmos w=144u l=0.25u ng=36 ; 0.45 mA, short for a small gate load on tref
-xpcasi vtaili tcas si vdd sg13_lv_pmos w=144u l=0.25u ng=36
-xqrepi vtaili bshifti erepi vss npn13G2 Nx=7
-xnrepi erepi vrgi vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ; tenth of a tail
-xptailq sq ptail vdd vdd sg13_lv_pmos w=144u l=0.25u ng=36
-xpcasq vtailq tcas sq vdd sg13_lv_pmos w=144u l=0.25u ng=36
-xqrepq vtailq bshiftq erepq vss npn13G2 Nx=7
-xnrepq erepq vrgq vss vss sg13_lv_nmos w=16u l=0.13u ng=4
+* each replica runs at a fifth of its tail (0.9 mA): in triode at slow_cold the loop's speed is the replica's
+* w/l over the tail's gate area, and a tenth left the tail 1.3 % off its final value 0.7 ns after the lo starts.
+* the sources are 0.18 um so twice the current keeps the gate area, and with it the ibias step settling, of 0.25 um at 0.45 mA
+xptaili si ptail vdd vdd sg13_lv_pmos w=204u l=0.18u ng=51 ; 0.9 mA
+xpcasi vtaili tcas si vdd sg13_lv_pmos w=204u l=0.18u ng=51
+xqrepi vtaili bshifti erepi vss npn13G2 Nx=14 ; 1.3 times the emitter density of qshift
+xnrepi erepi vrgi vss vss sg13_lv_nmos w=24u l=0.26u ng=6 ; fifth of a tail, its length
+xptailq sq ptail vdd vdd sg13_lv_pmos w=204u l=0.18u ng=51
+xpcasq vtailq tcas sq vdd sg13_lv_pmos w=204u l=0.18u ng=51
+xqrepq vtailq bshiftq erepq vss npn13G2 Nx=14
+xnrepq erepq vrgq vss vss sg13_lv_nmos w=24u l=0.26u ng=6
 cw_vtaili vtaili vss 5f
 cw_erepi erepi vss 2f
 cw_vtailq vtailq vss 5f

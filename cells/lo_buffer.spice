@@ -29,7 +29,8 @@ xqn9 cn bn ce vss npn13G2 Nx=1
 xqn10 cn bn ce vss npn13G2 Nx=1
 
 * tail
-xtail ce vtail vss vss sg13_lv_nmos w=160u l=0.13u ng=40
+* 0.26 um at this width sits where the kit's reverse short-channel effect cancels its 2 nm length draw
+xtail ce vtail vss vss sg13_lv_nmos w=120u l=0.26u ng=30
 
 * loads
 * the inductor resonates with the extracted lo lines, the switch gates and the pair, with no

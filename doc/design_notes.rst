@@ -118,8 +118,11 @@ Bias
 
 Each LO buffer has its own tail replica loop. An npn13G2 replica at vbb, with
 its emitter held at the low-pass-filtered common emitter of its own pair by a
-level-shift diode, sits over an nMOS a tenth of a tail, and the loop forces
-the replica to carry 0.45 mA. The I and Q common emitters differ by up to
+level-shift diode, sits over an nMOS a fifth of a tail, and the loop forces
+the replica to carry 0.9 mA. Tail and replica nMOS are 0.26 um long, where
+the kit's 2 nm length draw moves their current by 0.0 to 0.4 % (against 1.5
+to 2.5 % at 0.13 um), so the four draws of the two loops no longer rule the
+low-power gain spread. The I and Q common emitters differ by up to
 16 mV with the LO on, which one shared gate line turned into a 6 % tail
 split. The tail sources are cascoded pMOS fed from a reference branch of
 their own, and the pMOS source gate is bypassed to vdd so that the gate-line
@@ -1192,6 +1195,21 @@ Attempt 5: step response slowed by the level shift
    14.1 ns. These runs were step benches at slow_cold on copies of the
    circuit, not committed. The attempt was not kept.
 
+Tail still settling 0.7 ns after the LO starts (0.26 um tail)
+   Without LO the tail at slow_cold, 1.08 V sits at 0.105 V of Vds, in
+   triode, and the LO lifts the common emitter to 0.197 V, so the tail
+   current first jumps from 4.28 to 5.49 mA and the loop pulls the gate line
+   down. The loop's speed is the replica's transconductance over the gate
+   line's capacitance, and in triode that is the replica's W/L times Vds over
+   the tail's gate area, which goes as L squared: with the tail and replica
+   at 0.26 um and the replica a tenth of the tail, tail_drift_pct read
+   -1.28 % at slow_cold in high linearity (the row holds 1 %). The fix is a
+   replica a fifth of the tail at 0.9 mA, with its pMOS sources 0.18 um long
+   so that twice the current keeps their gate area; with the 0.25 um sources
+   doubled in width the ibias step no longer settled (the pMOS gates load
+   tcas and ptail). The ratio 10 and 200 um wide tails (-1.16 %) were
+   quadrature runs at slow_cold on copies of the circuit.
+
 Attempt 5: AM-to-PM null moved by the tail drain
    Narrowing the tail from 200 to 160 um removed part of the common-emitter
    capacitance in high linearity, and the slow_cold phase error rose from
@@ -1857,6 +1875,20 @@ range_switch_settling rows (met)
    18.3 ns at slow_cold, 17.6 ns at slow_hot and 14.3 ns at fast_hot in both
    ranges on commit aecb716. These runs
    used the rangeswitch bench of each commit. The ladder adds about 1.1 mW.
+
+Attempt 6: tail and replica at 0.26 um (committed)
+   The first step of the review of attempt 5 (Z4): the tails 120 um by
+   0.26 um, the replicas a fifth of a tail (24 um by 0.26 um, 0.9 mA, Nx=14
+   replica HBT) and the tail pMOS sources and their reference at 0.18 um,
+   everything else as committed. 30 samples of the conversion bench at
+   fast_hot, 24 GHz, low power (`signoff sim signoff/mixer.toml conversion
+   --corner fast_hot --samples 30 --at hl=0 --at lo_dbm=0`): gain imbalance
+   mean -0.281 dB, sigma 0.072 dB, 3 sigma -0.495 dB, against a sigma of
+   0.17 to 0.20 dB before. The spread of the tails is gone; what is left is
+   the nominal offset. Power at tt rose from 13.42 to 14.50 mW. Every other
+   row of the quadrature, conversion, stability, step, rangeswitch, powerup,
+   turnon and model benches at the four corners held (nominal runs of each
+   bench, `--samples 0`).
 
 Attempt 5 of this work (not committed)
    The circuit of the attempt drew the tail and replica at 0.2 um, shifted
