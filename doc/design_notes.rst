@@ -151,108 +151,6 @@ The switch-replica ladder runs at 1 mA. It is the only source that charges
 the extra gates, about 1.5 pC through their coupling capacitors, when hl rises
 and vgx moves from vss to the upper tap.
 
-Common-emitter capacitance
---------------------------
-
-This section records attempt 5 of the balance work (Missed limits and
-attempts), which is not in the committed circuit.
-
-The one-stage polyphase filter splits the amplitudes of its I and Q outputs
-by the ratio omega R C, which the passive corners move by about 20 %. At
-23.5 GHz the buffer inputs read 1.9 dB apart at the bcs corners and 1.5 to
-1.6 dB apart at slow_cold, and any buffer whose output phase depends on its
-drive turns that split into I/Q phase error. Identical linear loads on the
-filter outputs keep the outputs exactly in quadrature, so only the
-amplitude-dependent part of each buffer matters. The quadrature bench prints
-the error at the buffer inputs (base_phase_error_deg), at the collectors
-(collector_phase_error_deg) and at the gates (phase_error_deg), so the offset
-of each corner can be split into the filter with its base load and the
-buffer's own AM-to-PM.
-
-Before the change the buffers added 0.7 to 1.4 degrees of AM-to-PM at the
-passive corners (nominal, 23.5 GHz, circuit of commit 3038868):
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner, range
-     - base split (dB)
-     - base error (deg)
-     - collector less base (deg)
-     - gate error (deg)
-   * - fast_hot, low power
-     - -1.94
-     - -0.96
-     - -1.29
-     - -2.40
-   * - slow_hot, low power
-     - -1.95
-     - -0.66
-     - -1.26
-     - -2.07
-   * - slow_cold, low power
-     - +1.66
-     - -0.27
-     - +1.43
-     - +1.03
-   * - fast_hot, high linearity
-     - -1.87
-     - -0.80
-     - -0.74
-     - -1.68
-   * - slow_cold, high linearity
-     - +1.53
-     - -0.21
-     - +1.17
-     - +0.82
-
-Neither fewer pair devices (six or four a side), nor cross-coupled
-neutralising capacitors of 5 to 20 fF from each base to the opposite
-collector, moved the gate error by more than 0.3 degrees: the capacitors took
-the base error down to -0.31 degrees at 20 fF and raised the AM-to-PM by the
-same amount. The capacitance of the common emitter does move it, because the
-second harmonic on that node sets how the pair's current steers with the
-drive. On the circuit with the 0.26 um tail, a capacitance from each common
-emitter to vss gave these AM-to-PM figures (collector less base error, deg):
-
-.. list-table::
-   :header-rows: 1
-
-   * - added capacitance
-     - fast_hot, low power
-     - fast_hot, high linearity
-     - slow_cold, high linearity
-   * - none
-     - -1.56
-     - -0.57
-     - +0.78
-   * - 100 fF
-     - -1.54
-     - +0.07
-     - +0.07
-   * - 300 fF
-     - -1.10
-     - +0.43
-     - -0.72
-   * - 1 pF
-     - -0.26
-     - +0.33
-     - -1.16
-
-The null lies near 100 fF at +6 dBm and above 1 pF at 0 dBm, so the
-capacitance depends on the range. Each buffer carries 1.5 pF of cap_cmim
-through a 200 um nMOS switch that lp (the inverted hl) turns on in low power,
-and 0.13 pF of fixed cap_cmim that, with the tail and switch drains, made the
-high-linearity share. The switch resistance limits the low-power null to
-about -0.2 degrees at fast_hot. The figures of both tables come from nominal
-quadrature runs (`signoff sim signoff/mixer.toml quadrature --corner C
---samples 0 --at flo=23.5e9`) on copies of the circuit with the capacitance
-changed, which are not committed. 
-
-A larger common-emitter capacitance raises the collector amplitude (the pair
-runs nearer class B) and Vce, so 1 pF in high linearity read 1.50 V at
-slow_cold and cannot be used there.
-
 Testbenches
 -----------
 
@@ -1210,6 +1108,35 @@ Tail still settling 0.7 ns after the LO starts (0.26 um tail)
    tcas and ptail). The ratio 10 and 200 um wide tails (-1.16 %) were
    quadrature runs at slow_cold on copies of the circuit.
 
+Level-shift current and the tail settling with five pair devices a side
+   Five devices a side take more Vbe, and the tail's Vds at slow_cold
+   without LO falls further, so tail_drift_pct read -1.31 % in high
+   linearity with the 0.26 um tail and the fifth replica. A faster loop did
+   not help (a replica a third of the tail read -1.21 %): the waveforms show
+   the replica emitter trailing the common emitter, because the level-shift
+   diode's 50 uA alone charges the base of the Nx=14 replica when the common
+   emitter rises at the LO start. 200 uA (Nx=4 diode, the sense resistor a
+   quarter and its capacitor four times) read -0.75 %, 100 uA -0.91 %. A
+   0.2 um tail and replica also settled (-0.70 %) but raised the low-power
+   gain sigma at fast_hot from 0.074 to 0.115 dB on 30 samples, the
+   replica's smaller area drawing more threshold. These were quadrature runs
+   at slow_cold and conversion runs at fast_hot on copies of the circuit.
+
+ibias step at slow_cold with five pair devices a side
+   With five devices a side, at slow_cold and 1.08 V the tails moved only
+   0.8 % for the 5 % ibias step (2.5 % on the committed circuit) and kept
+   moving, with a wobble of 0.2 % from one nanosecond to the next, so the
+   step bench's end-of-run test failed. The tail, deeper in triode, needs a
+   higher gate line (0.78 V without LO), and the cascoded pMOS sources above
+   it lose their headroom, which Z5 and P3 of the review foresaw. The 50 uA
+   level shift (five devices, no filter) and a stronger pref branch failed
+   the same way. A wider tail lowers the gate line and settles the step
+   (200 um: 13.0 ns, 160 um: 13.7 ns), but then the replica HBT, whose
+   collector is the gate line, saturates at fast_hot and the tails run at
+   4.92 and 4.80 mA. The tail sources need more headroom at 1.08 V, or the
+   replica collector a level of its own, before the five-device buffer can
+   land. Step and quadrature runs on copies of the circuit.
+
 Attempt 5: AM-to-PM null moved by the tail drain
    Narrowing the tail from 200 to 160 um removed part of the common-emitter
    capacitance in high linearity, and the slow_cold phase error rose from
@@ -1894,8 +1821,8 @@ Attempt 5 of this work (not committed)
    The circuit of the attempt drew the tail and replica at 0.2 um, shifted
    the replica collector 0.15 V above the gate line, gave the low-power gates
    a tap 50 mV higher and the low-power tails 1.28 times the high-linearity
-   ones, and added the range-switched common-emitter capacitance (Common-
-   emitter capacitance), with the tank shunt at 172 ohm. Its whole `.ci/run`
+   ones, and added the range-switched common-emitter capacitance (Attempt 5:
+   common-emitter capacitance, below), with the tank shunt at 172 ohm. Its whole `.ci/run`
    on a clean clone with an empty HOME (commit e2d256a of the working tree,
    185 min of user CPU time, 33 min on 8 cores) met all three locked balance
    rows: phase 3 sigma +3.55 / -3.53 degrees in high linearity and +3.89 /
@@ -1909,6 +1836,205 @@ Attempt 5 of this work (not committed)
    0.346 V at slow_hot. It was therefore not committed. The capacitance must
    depend on the LO drive rather than on hl alone, and the level shift must
    leave the cascoded sources in saturation at 1.08 V, before it can be used.
+
+Attempt 5: common-emitter capacitance (not committed)
+   This section records attempt 5 of the balance work (Missed limits and
+   attempts), which is not in the committed circuit.
+
+   The one-stage polyphase filter splits the amplitudes of its I and Q outputs
+   by the ratio omega R C, which the passive corners move by about 20 %. At
+   23.5 GHz the buffer inputs read 1.9 dB apart at the bcs corners and 1.5 to
+   1.6 dB apart at slow_cold, and any buffer whose output phase depends on its
+   drive turns that split into I/Q phase error. Identical linear loads on the
+   filter outputs keep the outputs exactly in quadrature, so only the
+   amplitude-dependent part of each buffer matters. The quadrature bench prints
+   the error at the buffer inputs (base_phase_error_deg), at the collectors
+   (collector_phase_error_deg) and at the gates (phase_error_deg), so the offset
+   of each corner can be split into the filter with its base load and the
+   buffer's own AM-to-PM.
+
+   Before the change the buffers added 0.7 to 1.4 degrees of AM-to-PM at the
+   passive corners (nominal, 23.5 GHz, circuit of commit 3038868):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner, range
+        - base split (dB)
+        - base error (deg)
+        - collector less base (deg)
+        - gate error (deg)
+      * - fast_hot, low power
+        - -1.94
+        - -0.96
+        - -1.29
+        - -2.40
+      * - slow_hot, low power
+        - -1.95
+        - -0.66
+        - -1.26
+        - -2.07
+      * - slow_cold, low power
+        - +1.66
+        - -0.27
+        - +1.43
+        - +1.03
+      * - fast_hot, high linearity
+        - -1.87
+        - -0.80
+        - -0.74
+        - -1.68
+      * - slow_cold, high linearity
+        - +1.53
+        - -0.21
+        - +1.17
+        - +0.82
+
+   Neither fewer pair devices (six or four a side), nor cross-coupled
+   neutralising capacitors of 5 to 20 fF from each base to the opposite
+   collector, moved the gate error by more than 0.3 degrees: the capacitors took
+   the base error down to -0.31 degrees at 20 fF and raised the AM-to-PM by the
+   same amount. The capacitance of the common emitter does move it, because the
+   second harmonic on that node sets how the pair's current steers with the
+   drive. On the circuit with the 0.26 um tail, a capacitance from each common
+   emitter to vss gave these AM-to-PM figures (collector less base error, deg):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - added capacitance
+        - fast_hot, low power
+        - fast_hot, high linearity
+        - slow_cold, high linearity
+      * - none
+        - -1.56
+        - -0.57
+        - +0.78
+      * - 100 fF
+        - -1.54
+        - +0.07
+        - +0.07
+      * - 300 fF
+        - -1.10
+        - +0.43
+        - -0.72
+      * - 1 pF
+        - -0.26
+        - +0.33
+        - -1.16
+
+   The null lies near 100 fF at +6 dBm and above 1 pF at 0 dBm, so the
+   capacitance depends on the range. Each buffer carries 1.5 pF of cap_cmim
+   through a 200 um nMOS switch that lp (the inverted hl) turns on in low power,
+   and 0.13 pF of fixed cap_cmim that, with the tail and switch drains, made the
+   high-linearity share. The switch resistance limits the low-power null to
+   about -0.2 degrees at fast_hot. The figures of both tables come from nominal
+   quadrature runs (`signoff sim signoff/mixer.toml quadrature --corner C
+   --samples 0 --at flo=23.5e9`) on copies of the circuit with the capacitance
+   changed, which are not committed. 
+
+   A larger common-emitter capacitance raises the collector amplitude (the pair
+   runs nearer class B) and Vce, so 1 pF in high linearity read 1.50 V at
+   slow_cold and cannot be used there.
+
+Attempt 7: five pair devices a side (not committed)
+   The second step of the review of attempt 5: five Nx=1 devices a side,
+   the load inductor retuned to 370 pH (5.58 ohm, Q 10 at 24 GHz), the shunt
+   rppd 2 um by 1.1 um (177 ohm at 27 C) for the collector window at
+   slow_cold, the level shift at 200 uA (Design failures) and the tail
+   reference 1 % stronger, on the committed tail and replica. Nominal
+   quadrature runs at the four corners met every row that the committed
+   circuit meets: vce_max 1.396 V (slow_cold, high linearity, +6 dBm, 0 C,
+   1.08 V), tails 4.327 to 4.696 mA, tail_drift_pct -0.75 % at worst,
+   high-linearity collector swing 0.368 to 0.411 V, lowest tail Vds 0.151 V.
+   The gate error at 24 GHz fell to +1.12 degrees at slow_cold in high
+   linearity and -1.35 and -1.14 degrees at fast_hot and slow_hot in low
+   power; the base amplitude at 0 dBm rose from 0.065 to 0.081 V to 0.086 to
+   0.107 V. 30 samples at slow_cold, high linearity, 23.5 GHz: phase mean
+   +1.12 degrees, sigma 0.80 degrees, 3 sigma +3.52 degrees. 30 samples of
+   the conversion bench at fast_hot, low power: gain imbalance mean
+   -0.285 dB, sigma 0.076 dB, 3 sigma -0.512 dB. The model's iip3 read
+   +12.52 dBm at slow_hot, the stability rows 89.8 degrees at worst, the
+   range-switch rows 18.2 ns and 1.395 V at worst. It broke one met row:
+   tail_step_settling at slow_cold gave no figure, because the tails moved
+   only 0.8 % for the 5 % ibias step and were still moving at the end of the
+   run (Design failures, ibias step at slow_cold with five devices). It was
+   therefore not committed.
+
+Attempt 8: tail filter on the five-device circuit (not committed)
+   Attempt 7 with an inductor between each common emitter and its tail
+   drain (60 pH, 0.3 ohm at DC and a 181 ohm parallel loss for Q 10 at
+   48 GHz), the tail loop sensing the tail drain below it (T1), and the
+   quadrature bench reading the tail Vds at the tail drain (T2). The
+   inductance came from a sweep of 50, 60, 70, 80, 90, 100 and 110 pH over
+   slow_cold (0 C, 1.08 V) and fast_hot (70 C, 1.32 V), both ranges, 0 and
+   +6 dBm, at 23.5 GHz (nominal quadrature runs on copies of the circuit);
+   the worst gate error over those eight states was 0.62, 0.45, 0.59, 0.75,
+   0.89, 1.00 and 1.13 degrees. At 60 pH:
+
+   .. list-table:: Attempt 8 at 23.5 GHz, nominal devices
+      :header-rows: 1
+
+      * - state
+        - gate error (deg)
+        - vce_max (V)
+        - lowest tail Vds (V)
+        - vb (V)
+        - forward Vbc (V)
+      * - slow_cold, high linearity, +6 dBm
+        - +0.06
+        - 1.406
+        - 0.151
+        - 0.168 to 0.199
+        - 0.645
+      * - slow_cold, high linearity, 0 dBm
+        - -0.21
+        - 1.317
+        - 0.100
+        - 0.080 to 0.095
+        - 0.371
+      * - slow_cold, low power, 0 dBm
+        - -0.03
+        - 1.272
+        - 0.141
+        - 0.080 to 0.095
+        - 0.402
+      * - slow_cold, low power, +6 dBm
+        - -0.03
+        - 1.317
+        - 0.193
+        - 0.168 to 0.199
+        - 0.638
+      * - fast_hot, high linearity, +6 dBm
+        - +0.30
+        - 1.154
+        - 0.509
+        - 0.186 to 0.228
+        - 0.603
+      * - fast_hot, low power, 0 dBm
+        - -0.45
+        - 1.141
+        - 0.485
+        - 0.089 to 0.110
+        - 0.421
+
+   This is the headroom and vce table of the combination (Z5), read at
+   slow_cold and fast_hot in both ranges at both LO levels. 100 samples
+   (`signoff sim signoff/mixer.toml quadrature --corner C --samples 100 --at
+   flo=23.5e9` with the range, LO level, temperature and supply of the row
+   pinned): slow_cold, high linearity, mean +0.04 degrees, sigma 0.77
+   degrees, 3 sigma +2.35 degrees; fast_hot, low power, mean -0.48 degrees,
+   sigma 0.77 degrees, 3 sigma -2.80 degrees, so |mean| + 3 sigma stays under
+   the 3.1 degrees that the issue aims at for both phase rows. The nominal
+   quadrature runs at the four corners met every tail, swing and vce row
+   that the committed circuit meets (vce_max 1.403 V, tail_drift_pct
+   -0.79 %). It was not committed, because it inherits attempt 7's
+   tail_step_settling failure at slow_cold (0.86 % of response, drift over
+   the last window 33 times the band). A 200 um tail and its 40 um replica
+   settled the step (13.0 ns) but ran the fast_hot tails at 4.92 mA, and a
+   160 um tail gave 13.7 ns and 4.80 mA, over the 4.725 mA of the tail row
+   (Design failures). The low-power gain imbalance of this combination was
+   not run on samples.
 
 Open items
 ----------
