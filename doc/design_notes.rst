@@ -20,81 +20,80 @@ extracted from its layout and nominal devices.
      - fast_hot, HL
      - fast_hot, LP
    * - tail current, I and Q (mA)
-     - 4.443, 4.444
-     - 4.421
-     - 4.299, 4.312
-     - 4.282, 4.284
-     - 4.331, 4.346
-     - 4.310, 4.314
-     - 4.659, 4.719
-     - 4.605, 4.620
+     - 4.451, 4.450
+     - 4.433, 4.433
+     - 4.350, 4.346
+     - 4.294, 4.293
+     - 4.337, 4.347
+     - 4.306, 4.308
+     - 4.652, 4.691
+     - 4.615, 4.626
    * - lowest tail Vds with the LO on (V)
      - 0.358
      - 0.334
      - 0.176
      - 0.165
-     - 0.256
+     - 0.257
      - 0.236
      - 0.531
      - 0.509
    * - collector amplitude a_v (V)
-     - 0.401
-     - 0.347
-     - 0.402
+     - 0.392
+     - 0.344
+     - 0.403
      - 0.348
-     - 0.370
-     - 0.307
-     - 0.404
-     - 0.343
+     - 0.365
+     - 0.305
+     - 0.392
+     - 0.339
    * - main gate amplitude a_g_v (V)
+     - 0.331
+     - 0.292
      - 0.338
-     - 0.295
-     - 0.337
      - 0.289
-     - 0.309
-     - 0.253
-     - 0.334
-     - 0.284
+     - 0.306
+     - 0.252
+     - 0.326
+     - 0.281
    * - buffer input vb, weaker / stronger (V)
-     - 0.172 / 0.174
+     - 0.171 / 0.174
      - 0.077 / 0.079
      - 0.146 / 0.179
      - 0.065 / 0.081
-     - 0.159 / 0.193
+     - 0.158 / 0.193
      - 0.071 / 0.088
-     - 0.168 / 0.204
-     - 0.076 / 0.094
+     - 0.167 / 0.204
+     - 0.076 / 0.093
    * - peak forward Vbc (V)
-     - 0.550
-     - 0.383
-     - 0.594
-     - 0.391
-     - 0.553
-     - 0.361
-     - 0.600
-     - 0.418
+     - 0.527
+     - 0.378
+     - 0.608
+     - 0.392
+     - 0.546
+     - 0.360
+     - 0.572
+     - 0.410
    * - highest Vce (V)
-     - 1.203
-     - 1.179
-     - 1.302
-     - 1.230
-     - 1.160
-     - 1.121
-     - 1.136
-     - 1.117
+     - 1.168
+     - 1.173
+     - 1.315
+     - 1.233
+     - 1.143
+     - 1.118
+     - 1.093
+     - 1.108
    * - phase error at the gates (deg)
-     - -0.27
-     - -0.31
-     - 0.87
-     - 1.00
-     - -1.25
-     - -1.74
-     - -1.52
-     - -2.07
+     - +0.10
+     - +0.01
+     - +1.45
+     - +1.38
+     - -1.20
+     - -1.48
+     - -1.50
+     - -1.81
 
-The figures come from the nominal quadrature runs of `signoff sim
-signoff/mixer.toml quadrature --corner C` on commit aecb716, at each corner's own
-supply and temperature.
+The figures come from the nominal quadrature runs (24 GHz) of the whole CI
+run of commit 4bd3af0, at each corner's own supply and temperature.
 
 The peak forward Vbc of the conducting device reaches 0.55 to 0.60 V in high
 linearity, above the 0.5 V of the plan. Part of it is a common-mode swing at
@@ -758,6 +757,18 @@ whole CI run of commit d62cc5d.
      - 1.0
      - 3.8
      - 0.1
+
+The whole run of commit 4bd3af0 took 30 min 47 s of wall time and 203 min of
+user CPU time on 8 cores, over the 180 min that the project allows itself.
+Its ngspice analysis time, summed from the run logs, was 43.7 min for the
+quadrature bench (392 runs), 37.8 min for conversion (89), 32.4 min for
+powerup (8), 29.0 min for rangeswitch (8), 9.1 min for step (4), 1.1 min for
+turnon (8) and under 0.1 min for stability (8), every bench 22 to 27 % over
+the table above. The same nominal quadrature run (slow_cold, high linearity,
++6 dBm, 0 C, 1.08 V), run alone on an idle machine, took 5.99 s on commit
+3cb2626 and 6.56 s on this circuit, so about 10 % comes from the circuit of
+attempt 6 and the rest from the host. No bench was shortened to take it
+back; that stays open.
 
 The whole run of commit d62cc5d took 28 min 51 s of wall time and 199 min of
 user CPU time, the sign-off of the core and both fault runs (278 s for the

@@ -5,8 +5,10 @@ The plan was reviewed before any design work by reviewers who read only the
 requirements and the plan and worked each case by hand. A second review of the
 plan added cases R1 to R5, the review of the first circuit V1 to V8, and the
 review of the plan for the corners and the drawn core W1 to W5, the review of
-the whole brief X1 to X6 and the review of the plan for the balance work Y1 to
-Y5. The table keeps
+the whole brief X1 to X6, the review of the plan for the balance work Y1 to
+Y5, the review of attempt 5 of the balance work Z1 to Z9, the review of the
+plan after attempt 5 P1 to P5 and the review of the tail filter T1 to T4. The
+table keeps
 each finding with its failing case, its severity, the fix that was applied to
 the plan or the circuit, and the test or run that covers it. A result is given
 only where that run was made. "The runs of this commit" are `signoff sim
@@ -425,3 +427,93 @@ degrees, 0.01 dB and 2 mV of them, and gives the model's figures.
      - Quadrature window of 12 LO periods from 0.7 ns, conversion window from
        0.7 ns. The powerup run was lengthened to 45 ns to reach its peak.
      - CPU time of the whole run (design notes, Run time).
+   * - Z1
+     - Ten pair devices a side are twice as many as needed; the HBT term grows as the square root of the count.
+     - serious
+     - Five Nx=1 devices a side with the load inductor at 370 pH and the shunt at 177 ohm (attempt 7). Not committed: it broke tail_step_settling at slow_cold (Z5).
+     - attempt 7 in the design notes: 30 samples at slow_cold, high linearity, 23.5 GHz, phase sigma 0.80 degrees against 1.49 on the committed circuit.
+   * - Z2
+     - Fewer devices do not move the nominal offsets; the AM-to-PM lives in the pair current and the common-emitter impedance.
+     - serious
+     - Tail geometry, pair count and tail filter chosen as one design (attempts 6 to 8); the sense network on the tail drain is part of the node.
+     - gate errors of every state at slow_cold and fast_hot before and after (design notes, attempts 7 and 8): +1.12 and -1.35 degrees at 24 GHz with five devices, -0.45 to +0.43 degrees with the filter at 23.5 GHz.
+   * - Z3
+     - A range-switched common-emitter capacitance breaks vce_max in low power at +6 dBm.
+     - serious
+     - No range-switched element. The tail filter is fixed and works at both LO levels in both ranges.
+     - vce_max and gate error in all four states at slow_cold and fast_hot for attempt 8 (design notes, table of attempt 8): 1.406 V at worst.
+   * - Z4
+     - Five changes at once, nothing landed.
+     - serious
+     - Landed in steps: tail and replica at 0.26 um first (attempt 6, committed on its own). Steps 2 and 3 were run on their own and did not land (Z5).
+     - the benches of each step, named under attempts 6 to 8 in the design notes; the whole CI run named in the README.
+   * - Z5
+     - The longer tail and five devices spend the headroom of the tail sources at 1.08 V.
+     - moderate
+     - Headroom and vce table of the combination (attempt 8). The five-device buffer left the cascoded pMOS sources without headroom at slow_cold, so the ibias step did not settle; wider tails settled it but saturated the replica HBT at fast_hot. Open.
+     - design notes, Design failures (ibias step at slow_cold with five pair devices a side) and attempt 8; tail_step_settling stays met on the committed circuit.
+   * - Z6
+     - The whole run took 179 CPU minutes against 180.
+     - moderate
+     - No bench or row added. The budget and the 30- and 100-sample runs stay outside CI.
+     - CPU time of the whole CI run named in the README.
+   * - Z7
+     - The design notes describe an uncommitted circuit as part of the design.
+     - minor
+     - The common-emitter capacitance of attempt 5 moved under Missed limits and attempts; Bias describes the committed replica and tail.
+     - design notes, Bias and Missed limits and attempts.
+   * - Z8
+     - The pending list quoted figures of an older run.
+     - minor
+     - Each pending reason gives the figure of the whole CI run that the README names.
+     - signoff/pending against that run's report.
+   * - Z9
+     - A filter at twice the LO frequency in each tail removes the AM-to-PM without raising vce.
+     - serious
+     - Tail inductor of 60 pH between common emitter and tail drain, from a sweep of 50 to 110 pH at the passive corners (attempt 8). Not committed, since it sits on the five-device circuit of Z1.
+     - attempt 8: 100 samples at 23.5 GHz, 3 sigma +2.35 degrees (slow_cold, high linearity) and -2.80 degrees (fast_hot, low power).
+   * - P1
+     - An attenuation switched by hl needs more low-power drive than the LO gives.
+     - serious
+     - Not used; the offset is taken in the buffers (Z9).
+     - design notes, attempt 8.
+   * - P2
+     - A drive step keyed on hl widens the span of base drive over the four states.
+     - serious
+     - Not used; the tail filter is the same in all four states.
+     - table of attempt 8: vb 0.080 to 0.228 V over the four states.
+   * - P3
+     - The steps spend the headroom that Z5 protects.
+     - serious
+     - The headroom table of the combination was made before landing step 2, and step 2 did not land because of it.
+     - design notes, attempt 8 and Design failures.
+   * - P4
+     - A switched element in the LO path adds odd harmonics.
+     - moderate
+     - No switched element in the LO path.
+     - none needed.
+   * - P5
+     - Estimate of the collector swing with five devices, and figures quoted in two places.
+     - minor
+     - The shunt of attempt 7 was set from measured swings (0.411 V at slow_cold); the attempt-5 capacitance is named once.
+     - attempt 7 in the design notes.
+   * - T1
+     - The loop sensed the common emitter above the filter inductor, and a constant loss put the 47 GHz loss at DC.
+     - serious
+     - The loop senses the tail drain; the tail inductor model has 0.3 ohm at DC and a parallel loss for Q 10 at 48 GHz (attempt 8).
+     - tails of attempt 8: 4.327 to 4.691 mA over the four corners.
+   * - T2
+     - quadrature.sp reads the tail Vds above the inductor.
+     - moderate
+     - The bench of attempt 8 reads it at the tail drain. The committed bench has no inductor, so its common emitter is the tail drain.
+     - attempt 8, lowest tail Vds 0.100 V (slow_cold, high linearity, 0 dBm).
+   * - T3
+     - The filter raises the collector fundamental; the shunt must be set again.
+     - moderate
+     - Shunt 177 ohm; attempt 8 reads 0.408 V at slow_cold in high linearity and vce_max 1.403 V.
+     - attempt 8 in the design notes.
+   * - T4
+     - The residual mean at fast_hot in low power is the polyphase filter's own base error.
+     - moderate
+     - Not changed; with the 60 pH filter the fast_hot low-power mean is -0.48 degrees on 100 samples.
+     - attempt 8: |mean| + 3 sigma 2.80 degrees.
