@@ -507,6 +507,10 @@ compression of the whole circuit.
      - +1.37 dBm
      - +2.57 dBm
 
+On commit 3b36c42 (attempt 6, tail and replica at 0.26 um) the same sweep
+reads +4.22 dBm at tt and +2.46 dBm at slow_hot, 0.16 and 0.11 dB under
+commit aecb716, with small-signal gains of -5.91 and -5.32 dB.
+
 The compression point rose by about 1.1 dB at both corners, mostly because the
 extracted RF buses lower the balun ratio from 0.83 to 0.74, which trades
 conversion gain (-5.92 against -5.16 dB at tt) for linearity. The small-signal
@@ -1948,6 +1952,20 @@ Attempt 5: common-emitter capacitance (not committed)
    runs nearer class B) and Vce, so 1 pF in high linearity read 1.50 V at
    slow_cold and cannot be used there.
 
+100 samples of the committed circuit (attempt 6)
+   `signoff sim signoff/mixer.toml quadrature --corner C --samples 100 --at
+   flo=23.5e9` with the range, LO level, temperature and supply of the row
+   pinned, on commit 3b36c42: high linearity at slow_cold, mean +1.46
+   degrees, sigma 1.18 degrees, 3 sigma +5.00 degrees; low power at
+   fast_hot, mean -2.09 degrees, sigma 1.14 degrees, 3 sigma -5.52 degrees.
+   Both phase rows stay out of reach on this circuit; attempts 7 and 8 below
+   show what the five-device buffer with its tail filter gives.
+   The low-power gain imbalance at fast_hot over 100 samples of the
+   conversion bench reads mean -0.291 dB, sigma 0.097 dB, 3 sigma -0.582 dB:
+   the sign-off's ten seeds meet the locked row (-0.450 dB), but 100 samples
+   do not, and the aim of 0.4 dB is not reached. The nominal offset is now
+   most of it.
+
 Attempt 7: five pair devices a side (not committed)
    The second step of the review of attempt 5: five Nx=1 devices a side,
    the load inductor retuned to 370 pH (5.58 ohm, Q 10 at 24 GHz), the shunt
@@ -2067,5 +2085,9 @@ Open items
 - The RF balun ratio is 0.74 at tt in high linearity with the extracted RF
   buses, against the 0.85 of the plan. It was kept: the conversion-gain rows
   keep more than 4 dB of margin and the model's IIP3 4.7 dB at slow_hot.
-- vce_max is judged on nominal devices. Its worst case falls at the LO start,
-  and mismatch samples of it were not run on this commit.
+- vce_max is judged on nominal devices. Over the ten sign-off samples at
+  slow_cold (high linearity, +6 dBm, 0 C, 1.08 V, 24 GHz; `signoff sim
+  signoff/mixer.toml quadrature --corner slow_cold --samples 10` with those
+  pinned) the worst sample reads 1.352 V against 1.315 V nominal, and over
+  100 samples at 23.5 GHz 1.420 V, under the 1.45 V of the row, on commit
+  3b36c42.
