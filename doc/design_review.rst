@@ -431,7 +431,7 @@ degrees, 0.01 dB and 2 mV of them, and gives the model's figures.
      - Ten pair devices a side are twice as many as needed; the HBT term grows as the square root of the count.
      - serious
      - Five Nx=1 devices a side with the load inductor at 370 pH and the shunt at 177 ohm (attempt 7). Not committed: it broke tail_step_settling at slow_cold (Z5).
-     - attempt 7 in the design notes: 30 samples at slow_cold, high linearity, 23.5 GHz, phase sigma 0.80 degrees against 1.49 on the committed circuit.
+     - attempt 7 in the design notes: 30 samples at slow_cold, high linearity, 23.5 GHz, phase sigma 0.80 degrees, against 1.18 degrees on 100 samples of the committed circuit.
    * - Z2
      - Fewer devices do not move the nominal offsets; the AM-to-PM lives in the pair current and the common-emitter impedance.
      - serious
