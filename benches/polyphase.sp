@@ -14,8 +14,8 @@ hohlweg-mixer polyphase quadrature on the core alone, loaded by both lo buffers
 .include ../cells/lo_buffer.spice
 
 xdut lop lon vbb bip bin bqp bqn cip cin cqp cqn vch vch vch vch vch vch vgm vgx 0 core
-xbufi bip bin cip cin cei vtail buffers 0 lo_buffer
-xbufq bqp bqn cqp cqn ceq vtail buffers 0 lo_buffer
+xbufi bip bin cip cin cei tdi vtail buffers 0 lo_buffer
+xbufq bqp bqn cqp cqn ceq tdq vtail buffers 0 lo_buffer
 
 * lo through its 50 ohm source and the balun, as in the mixer
 vlo lo_source 0 sin(0 {vlo} {flo})

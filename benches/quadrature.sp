@@ -43,7 +43,7 @@ set wr_singlescale
 set wr_vecnames
 save v(rf) v(vdd)
 + v(xdut.bip) v(xdut.bin) v(xdut.bqp) v(xdut.bqn)
-+ v(xdut.cip) v(xdut.cin) v(xdut.cqp) v(xdut.cqn) v(xdut.cei) v(xdut.ceq)
++ v(xdut.cip) v(xdut.cin) v(xdut.cqp) v(xdut.cqn) v(xdut.cei) v(xdut.ceq) v(xdut.tdi) v(xdut.tdq)
 + v(xdut.xcore.gi1m) v(xdut.xcore.gi3m)
 + v(xdut.xcore.gq1m) v(xdut.xcore.gq3m)
 + v(xdut.vtaili) v(xdut.xbias.erepi) v(xdut.xbias.bshifti) v(xdut.xbias.cmi)
@@ -78,8 +78,8 @@ let vbc_ip = v(xdut.bip) - v(xdut.cip)
 let vbc_in = v(xdut.bin) - v(xdut.cin)
 let vbc_qp = v(xdut.bqp) - v(xdut.cqp)
 let vbc_qn = v(xdut.bqn) - v(xdut.cqn)
-let tailvds_i = v(xdut.cei)
-let tailvds_q = v(xdut.ceq)
+let tailvds_i = v(xdut.tdi)
+let tailvds_q = v(xdut.tdq)
 let tailid_i = @n.xdut.xbufi.xtail.nsg13_lv_nmos[ids]
 let tailid_q = @n.xdut.xbufq.xtail.nsg13_lv_nmos[ids]
 let if_i = v(ifip) - v(ifin)

@@ -3,20 +3,20 @@ hohlweg-mixer tail replica loop at its lo-on operating point, opened on the i ga
 .param rise={hl > 0.5 ? 0.09 : 0.03}
 .options reltol=1e-4 method=gear
 
-xbias ibias hl vch vgm vgx vbb vtaili vtailq gatei vtailq cei ceq vdd 0 bias_gen
+xbias ibias hl vch vgm vgx vbb vtaili vtailq gatei vtailq tdi tdq vdd 0 bias_gen
 
 * the lo lifts the mean of each common emitter; a dc offset on the bases puts it there
 vrisei bi vbb {rise}
 vriseq bq vbb {rise}
-xbufi bi bi cip cin cei gatei vdd 0 lo_buffer
-xbufq bq bq cqp cqn ceq vtailq vdd 0 lo_buffer
+xbufi bi bi cip cin cei tdi gatei vdd 0 lo_buffer
+xbufq bq bq cqp cqn ceq tdq vtailq vdd 0 lo_buffer
 
 * the break takes the tail and replica gates off the driver, so copies restore its load;
 * the copy buffer takes its bases from a copy of vbb, so its base current opens no second loop
-xloadi lb lb lip lin lei vtaili vdd 0 lo_buffer
+xloadi lb lb lip lin lei ldi vtaili vdd 0 lo_buffer
 vriseload lb lbb {rise}
 ecopy lbb 0 vbb 0 1
-xrgload lei vtaili 0 0 sg13_lv_nmos w=24u l=0.26u ng=6
+xrgload ldi vtaili 0 0 sg13_lv_nmos w=24u l=0.26u ng=6
 
 * supply, reference current and range pin
 vsupply vdd 0 {vdd}

@@ -1,4 +1,4 @@
-.subckt bias_gen ibias hl vch vgm vgx vbb vtaili vtailq vrgi vrgq cei ceq vdd vss
+.subckt bias_gen ibias hl vch vgm vgx vbb vtaili vtailq vrgi vrgq tdi tdq vdd vss
 
 * reference mirror
 * stacked pairs (long bottom, wide top) hold the mirror ratio over the 0.45 to 0.85 V drain swing.
@@ -46,34 +46,43 @@ xnoff vgx hlb vss vss sg13_lv_nmos w=2u l=0.13u
 xcgm vgm vss cap_cmim w=15u l=15u
 xcgx vgx vss cap_cmim w=15u l=15u
 
-* common-emitter sense, one per buffer
+* tail-drain sense, one per buffer
 * each buffer gets its own loop because the i and q common emitters differ by
-* up to 16 mV with the lo on, which a shared gate line turns into a 6 % tail split
-xrsi cei cmi vss rppd w=4u l=2u b=0
-xccmi cmi vss cap_cmim w=7u l=7u
-xrsq ceq cmq vss rppd w=4u l=2u b=0
-xccmq cmq vss cap_cmim w=7u l=7u
+* up to 16 mV with the lo on, which a shared gate line turns into a 6 % tail split.
+* the sense sits below the tail filter, so the replica's drain follows the tail's own drain
+xrsi tdi cmi vss rppd w=16u l=2u b=0
+xccmi cmi vss cap_cmim w=14u l=14u
+xrsq tdq cmq vss rppd w=16u l=2u b=0
+xccmq cmq vss cap_cmim w=14u l=14u
 
 * emitter level shift
 * qrep runs at 1.3 times the emitter density of qshift, which takes back the
-* drop of the 50 uA shift current in the sense resistor
-xpshifti bshifti pref vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4
-xqshifti bshifti bshifti cmi vss npn13G2 Nx=1
+* drop of the 200 uA shift current in the sense resistor. The shift current charges
+* the replica's base when the common emitter rises at the lo start: at 50 uA the
+* tail at slow_cold was still 1.3 % off its final value 0.7 ns after the start
+xpshifti bshifti pref vdd vdd sg13_lv_pmos w=128u l=0.5u ng=16 ; 200 uA
+xqshifti bshifti bshifti cmi vss npn13G2 Nx=4
 
-xpshiftq bshiftq pref vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4
-xqshiftq bshiftq bshiftq cmq vss npn13G2 Nx=1
+xpshiftq bshiftq pref vdd vdd sg13_lv_pmos w=128u l=0.5u ng=16
+xqshiftq bshiftq bshiftq cmq vss npn13G2 Nx=4
 
 * tail replica loops
 * the tail sources are cascoded, so the mirror ratio holds over the 0.3 to 0.8 V
 * that the gate lines see, and rtcas leaves about 0.13 V across each source device.
 * ccas and cptail hold the source and cascode gates against the gate-line step at
 * the lo start, which would otherwise come back through cgd as a slow tail drift.
-xntref tcas ibias ntref vss sg13_lv_nmos w=40u l=0.25u ng=10 ; 100 uA
-xntrefb ntref ibias vss vss sg13_lv_nmos w=5u l=1u ng=10
-xrtcas tref tcas vss rppd w=1u l=5.5u b=0 ; 1.5 kohm
-xccas vdd tcas cap_cmim w=25u l=25u
-xptref tsrc tref vdd vdd sg13_lv_pmos w=22.8u l=0.18u ng=8 ; 8.95 to 1 centres the tails over the corners; same length as the sources
-xptrefc tref tcas tsrc vdd sg13_lv_pmos w=22.8u l=0.18u ng=8
+* the gate lines fall 85 mV at the lo start at slow_cold, and their kick through the
+* cascodes' cgd on tcas comes back with the time constant of rtcas and the reference's
+* 1/gm on ccas. at 100 uA the tails were still falling 6 ns after the start and took
+* the ibias step with them, so the reference runs at 200 uA with half the rtcas; ccas
+* at 35 um takes the kick down (tail drift at slow_cold -0.87 % against -0.99 % at
+* 25 um) and still lets the step settle (12.4 ns; 50 um did not settle in the run)
+xntref tcas ibias ntref vss sg13_lv_nmos w=80u l=0.25u ng=20 ; 200 uA
+xntrefb ntref ibias vss vss sg13_lv_nmos w=10u l=1u ng=20
+xrtcas tref tcas vss rppd w=2u l=5.5u b=0 ; 0.75 kohm
+xccas vdd tcas cap_cmim w=35u l=35u ; 1.8 pF
+xptref tsrc tref vdd vdd sg13_lv_pmos w=45.2u l=0.18u ng=16 ; 4.51 to 1 centres the tails over the corners; same length as the sources
+xptrefc tref tcas tsrc vdd sg13_lv_pmos w=45.2u l=0.18u ng=16
 
 * the tail source gates lag tref, so the replica path is up before vtail can
 * rise and the tails never run away at power-up
@@ -85,7 +94,7 @@ xcptail vdd ptail cap_cmim w=15u l=15u
 xptaili si ptail vdd vdd sg13_lv_pmos w=204u l=0.18u ng=51 ; 0.9 mA
 xpcasi vtaili tcas si vdd sg13_lv_pmos w=204u l=0.18u ng=51
 xqrepi vtaili bshifti erepi vss npn13G2 Nx=14 ; 1.3 times the emitter density of qshift
-xnrepi erepi vrgi vss vss sg13_lv_nmos w=24u l=0.26u ng=6 ; fifth of a tail, its length
+xnrepi erepi vrgi vss vss sg13_lv_nmos w=24u l=0.26u ng=6 ; fifth of a tail, its length and finger width
 xptailq sq ptail vdd vdd sg13_lv_pmos w=204u l=0.18u ng=51
 xpcasq vtailq tcas sq vdd sg13_lv_pmos w=204u l=0.18u ng=51
 xqrepq vtailq bshiftq erepq vss npn13G2 Nx=14

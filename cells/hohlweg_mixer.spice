@@ -4,10 +4,10 @@
 xrfbalun rf rfp rfn vch vss rf_balun
 xlobalun lo lop lon vbb vss lo_balun
 xcore lop lon vbb bip bin bqp bqn cip cin cqp cqn rfp rfn ifip ifin ifqp ifqn vgm vgx vss core
-xbufi bip bin cip cin cei vtaili vdd vss lo_buffer
-xbufq bqp bqn cqp cqn ceq vtailq vdd vss lo_buffer
+xbufi bip bin cip cin cei tdi vtaili vdd vss lo_buffer
+xbufq bqp bqn cqp cqn ceq tdq vtailq vdd vss lo_buffer
 * the replica gate joins its tail gate line here, where the stability bench opens the loop
-xbias ibias hl vch vgm vgx vbb vtaili vtailq vtaili vtailq cei ceq vdd vss bias_gen
+xbias ibias hl vch vgm vgx vbb vtaili vtailq vtaili vtailq tdi tdq vdd vss bias_gen
 
 * wiring between the core and the blocks around it
 cw_rfp rfp vss 4f

@@ -1139,18 +1139,37 @@ Level-shift current and the tail settling with five pair devices a side
 
 ibias step at slow_cold with five pair devices a side
    With five devices a side, at slow_cold and 1.08 V the tails moved only
-   0.8 % for the 5 % ibias step (2.5 % on the committed circuit) and kept
-   moving, with a wobble of 0.2 % from one nanosecond to the next, so the
-   step bench's end-of-run test failed. The tail, deeper in triode, needs a
-   higher gate line (0.78 V without LO), and the cascoded pMOS sources above
-   it lose their headroom, which Z5 and P3 of the review foresaw. The 50 uA
-   level shift (five devices, no filter) and a stronger pref branch failed
-   the same way. A wider tail lowers the gate line and settles the step
-   (200 um: 13.0 ns, 160 um: 13.7 ns), but then the replica HBT, whose
-   collector is the gate line, saturates at fast_hot and the tails run at
-   4.92 and 4.80 mA. The tail sources need more headroom at 1.08 V, or the
-   replica collector a level of its own, before the five-device buffer can
-   land. Step and quadrature runs on copies of the circuit.
+   0.8 % for the 5 % ibias step (2.5 % on the circuit of attempt 6) and were
+   still moving at the end of the run, so the step bench's end-of-run test
+   failed. The first reading of it, cascoded pMOS sources out of headroom,
+   was wrong: with the node voltages of the step run saved (a copy of the
+   run folder), the cascode keeps 0.25 V of Vds with the LO on, and without
+   LO an operating point at 105 uA raised the pMOS source current by 3.8 %.
+   What the waveforms show is the LO start.
+   Without LO the five-device tail sits at 0.081 V of Vds and its gate line
+   at 0.773 V; the LO lifts the common emitter to 0.17 V and the loop pulls
+   the gate lines down by 85 mV. Through the cgd of the two 204 um cascodes
+   that step pulls tcas 8 mV down, which opens the source devices (0.15 V of
+   Vds, in triode), and tcas comes back through rtcas (1.5 kohm) and the
+   reference's 1/gm on ccas and the cascode gates with a time constant of
+   about 3 ns. So the tails were still falling, by 2.3 % over the first 6 ns,
+   when ibias stepped at 1.5 ns, and that fall ate most of the 3 % response
+   (a run with the step at 8 ns showed both parts apart). On the circuit of
+   attempt 6 the tail sits at more Vds without LO, and the same step run
+   settled in 13.3 ns.
+   The fix is a faster reference: 200 uA with rtcas halved (the same 0.15 V),
+   so that tcas recovers in half the time; the step then settled in 10.4 ns.
+   That alone raised tail_drift_pct at slow_cold in high linearity from
+   -0.79 to -0.99 %, because the faster recovery now falls inside the
+   quadrature window, and ccas at 35 um instead of 25 um brings it to
+   -0.87 % with the step at 12.4 ns (ccas at 50 um: -0.84 %, but the step no
+   longer settled in the run; cptail at 25 um: -0.97 %; a replica a third of
+   the tail: -0.75 % for 1.2 mA more). The earlier tries, a 50 uA level
+   shift and a stronger pref branch, did not touch the reference and failed;
+   wider tails (200 um: 13.0 ns, 160 um: 13.7 ns) settled the step only by
+   shrinking the gate-line step, and ran the fast_hot tails at 4.92 and
+   4.80 mA. These were step and quadrature runs at slow_cold on copies of the
+   run folders.
 
 Attempt 5: AM-to-PM null moved by the tail drain
    Narrowing the tail from 200 to 160 um removed part of the common-emitter
@@ -2064,6 +2083,49 @@ Attempt 8: tail filter on the five-device circuit (not committed)
    160 um tail gave 13.7 ns and 4.80 mA, over the 4.725 mA of the tail row
    (Design failures). The low-power gain imbalance of this combination was
    not run on samples.
+
+Attempt 9: attempt 8 with a faster tail reference (committed)
+   Attempt 8 with the tail sources' reference branch at 200 uA (xntref and
+   xntrefb twice as wide, rtcas half, xptref and xptrefc 45.2 um for a 4.51
+   to 1 ratio) and ccas at 35 um instead of 25 um (Design failures, ibias
+   step at slow_cold with five pair devices a side). Runs of `signoff sim
+   signoff/mixer.toml BENCH` on the working tree of the commit, every bench
+   at its rows' corners and the ten sign-off seeds:
+
+   - quadrature: iq_phase_imbalance_high_linearity 3 sigma +2.89 degrees
+     (slow_cold, 23.5 GHz), iq_phase_imbalance_low_power +3.22 degrees
+     (slow_cold, 23.5 GHz), the slow_hot rows +3.13 and -3.22 degrees;
+     vce_max 1.403 V; tails 4.318 to 4.688 mA; tail_drift_pct -0.87 % at
+     slow_cold in high linearity; collector swing 0.366 to 0.404 V in high
+     linearity and 0.302 to 0.342 V in low power (collector_swing_low_power
+     still misses); isolation 65.3 dB at worst.
+   - conversion: iq_gain_imbalance_low_power 3 sigma -0.467 dB (fast_hot),
+     high linearity 0.141 dB (slow_cold), the slow_hot low-power row
+     -0.643 dB (still missed), conversion gain -6.41 dB (high linearity) and
+     -6.59 dB (low power) at worst, power 14.69 mW at tt.
+   - step 12.4 ns at slow_cold; range switch 18.18 ns (gates), 7.75 ns
+     (tails) and 1.402 V; powerup vce 1.265 V (45 ns runs); turn-on 32.3 ns
+     at slow_cold; tail loop phase margin 89.1 degrees at worst.
+
+   100 samples at 23.5 GHz with the row's range, LO level, temperature and
+   supply pinned: high linearity at slow_cold, mean +0.04 degrees, sigma
+   0.77 degrees, 3 sigma +2.36 degrees; low power at fast_hot, mean -0.48
+   degrees, sigma 0.77 degrees, 3 sigma -2.80 degrees. Both meet the aim of
+   3.1 degrees. The low-power gain imbalance over 100 samples of the
+   conversion bench: fast_hot, mean -0.272 dB, sigma 0.087 dB, 3 sigma
+   -0.534 dB; slow_hot, mean -0.405 dB, sigma 0.108 dB, 3 sigma -0.728 dB.
+   The sigma is small; the nominal offset of the low-power range at the hot
+   corners (-0.278 dB at fast_hot, -0.412 dB at slow_hot, +0.205 dB at
+   slow_cold, -0.014 dB at tt, nominal conversion runs) is what misses. It
+   follows the base split of the one-stage polyphase at 0 dBm (nominal
+   low-power quadrature runs at 24 GHz: +1.72 dB at slow_cold, -1.62 dB at
+   slow_hot and fast_hot, +0.12 dB at tt), which the buffers do not limit
+   away in low power, with 0.17 to 0.25 dB of gain imbalance per 1.6 dB of
+   split; the slow_hot corner, lowest in LO swing, turns the split into the
+   most. vce_max over the ten sign-off
+   samples at slow_cold (high linearity, +6 dBm, 23.5 GHz) reaches 1.457 V,
+   and 1.490 V over the 100 samples, against 1.403 V on nominal devices and
+   the 1.45 V that the row judges on nominal devices (X4).
 
 Open items
 ----------
