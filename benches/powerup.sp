@@ -1,8 +1,8 @@
 hohlweg-mixer power-up with the lo on: collector-emitter stress while vdd and ibias ramp
 .param hl=1 lo_dbm=6 flo=24e9 rsource=50
-* the vce peak comes after the bias has settled with the lo on, 53 to 64 ns in, and is
-* within 0.5 mV of it by 45 ns
-.param tramp=2n tstop=45n
+* the vce peak comes as the bias settles with the lo on. with the 200 uA tail reference, runs
+* of 45 ns at every corner and range read a vce within 0.5 mV of their 45 ns peak by 36 ns
+.param tramp=2n tstop=36n
 .param vlo={sqrt(8*rsource*1e-3*pwr(10,lo_dbm/10))}
 * the step is capped just under the size that truncation-error control settles at for this lo drive,
 * because a larger step is mostly rejected after its newton solve. trtol=14 is looser than in the
