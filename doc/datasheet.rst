@@ -119,10 +119,11 @@ slow_cold (ss, 1.08 V, 0 C, wcs passives and HBT), slow_hot (ss, 1.08 V,
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the whole sign-off run of commit d62cc5d
-(2026-12-23), made by `.ci/run` on a clean clone, unless the table names
-another run. The `.ci/run` of commit ff644dd, which merged repeated pieces of
-the scripts, gave the same figures. Minimum and maximum are over
+Every figure below comes from the whole run of every spec row of commit
+e0bdeb3 (2026-12-24), unless the table names another run: the clean run of a
+`signoff run signoff/mixer.toml --only faults` on the working tree of that
+commit, which simulates every row of the specification with the decks and
+seeds of the sign-off (design notes, Operating point). Minimum and maximum are over
 the four corners, typical is tt. In rows with mismatch, minimum and maximum are
 the lowest mean - 3 sigma and the highest mean + 3 sigma of ten fixed-seed
 samples at the corners named, and typical is the nominal tt run. The source
@@ -145,86 +146,86 @@ conditions are those of the specification: RF at 24.24 GHz from 50 ohm, LO at
      - source, bench
    * - conversion gain, weaker of I and Q
      - high linearity, +6 dBm LO, RF -20 dBm
-     - -6.49
-     - -5.92
-     - -5.33
+     - -6.41
+     - -5.88
+     - -5.25
      - dB
      - extracted, conversion
    * - conversion gain, weaker of I and Q
      - low power, 0 dBm LO, RF -20 dBm
-     - -6.58
-     - -6.02
-     - -5.90
+     - -6.59
+     - -6.03
+     - -5.93
      - dB
      - extracted, conversion
    * - Q IF over I IF, RF above the LO
      - high linearity
-     - 88.46
-     - 89.97
-     - 91.14
+     - 90.18
+     - 90.18
+     - 90.37
      - deg
      - extracted, conversion
    * - I/Q gain imbalance, mismatch (tt, slow_cold, slow_hot, fast_hot)
      - high linearity
-     - -0.27
-     - -0.001
-     - +0.34
+     - -0.13
+     - +0.009
+     - +0.14
      - dB
      - extracted, conversion
    * - I/Q gain imbalance, mismatch (tt, slow_cold, slow_hot, fast_hot)
      - low power
-     - -0.92
-     - -0.025
-     - +0.66
+     - -0.64
+     - -0.014
+     - +0.42
      - dB
-     - extracted, conversion (misses, see Pending rows)
+     - extracted, conversion (slow_hot misses, see Pending rows)
    * - LO quadrature error at the switch gates, mismatch, 23.5 to 24.5 GHz
      - high linearity
-     - -5.25
-     - -0.27
-     - +5.71
+     - -2.48
+     - -0.10
+     - +3.13
      - deg
-     - extracted, quadrature (misses)
+     - extracted, quadrature
    * - LO quadrature error at the switch gates, mismatch, 23.5 to 24.5 GHz
      - low power
-     - -6.45
-     - -0.32
-     - +5.63
+     - -3.22
+     - -0.15
+     - +3.22
      - deg
-     - extracted, quadrature (misses)
+     - extracted, quadrature
    * - LO-to-RF isolation, mean - 3 sigma
      - high linearity, LO at 24 GHz
-     - 66.9
-     - 94.8
+     - 65.3
+     - 94.1
      -
      - dB
      - extracted, quadrature
    * - LO-to-RF isolation, mean - 3 sigma
      - low power, LO at 24 GHz
-     - 69.1
-     - 88.6
+     - 68.0
+     - 88.3
      -
      - dB
      - extracted, quadrature
    * - power, vdd (I(vdd) + I(ibias))
      - high linearity, tt
      -
-     - 13.42
+     - 14.68
      -
      - mW
      - extracted, conversion
    * - IIP3, two tones
      - high linearity, +6 dBm LO
-     - +12.66
-     - +15.46
-     - +17.35
+     - +12.58
+     - +15.38
+     - +17.40
      - dBm
      - model (lowest at slow_hot, highest at slow_cold)
    * - IIP3, two tones
      - low power, 0 dBm LO
-     - +7.65
-     - +9.87
-     - +10.46
+     - +7.63
+     - +9.85
+     - +10.37
      - dBm
      - model, no limit in the specification
    * - IIP3, two tones, -12 dBm per tone
@@ -236,74 +237,95 @@ conditions are those of the specification: RF at 24.24 GHz from 50 ohm, LO at
      - extracted, `make two_tone` (design notes, Two-tone run)
    * - input 1 dB compression point
      - high linearity, tt and slow_hot
-     - +2.57
-     - +4.38
+     - +2.59
+     - +4.43
      -
      - dBm
-     - extracted, compression, commit aecb716 (design notes, Linearity guard)
+     - extracted, compression, commit 8595e3c (design notes, Linearity guard)
    * - model gain less the transistors' gain
      - high linearity, RF -20 dBm
-     - +0.035
-     - +0.035
-     - +0.045
+     - +0.021
+     - +0.034
+     - +0.049
      - dB
      - model against extracted, model
    * - highest Vce of any npn13G2, both ranges, 0 and +6 dBm LO, 0 and 70 C, 1.08 and 1.32 V
      -
      -
-     - 1.209
-     - 1.302
+     - 1.345
+     - 1.403
      - V
      - extracted, quadrature
    * - LO-buffer tail current
      - both ranges
-     - 4.28
-     - 4.44
-     - 4.71
+     - 4.32
+     - 4.46 to 4.48
+     - 4.69
      - mA
      - extracted, quadrature
    * - LO-buffer collector amplitude
      - high linearity
-     - 0.370
-     - 0.401
-     - 0.403
+     - 0.366
+     - 0.396
+     - 0.404
      - V
      - extracted, quadrature
    * - LO-buffer collector amplitude
      - low power
-     - 0.307
-     - 0.348
-     - 0.348
+     - 0.302
+     - 0.342
+     - 0.342
      - V
      - extracted, quadrature (misses at slow_hot)
    * - tail loop phase margin at the LO-on point
      - both ranges
-     - 89.7
-     - 89.7
-     - 92.9
+     - 89.1
+     - 89.1
+     - 92.5
      - deg
      - schematic, stability
    * - gate-line settling after a change of hl, within 5 mV
      - LO on
-     - 2.7
+     - 2.9
      -
-     - 18.3
+     - 18.2
      - ns
      - extracted, rangeswitch
    * - tail settling after a 5 % step of ibias, within 10 %
      - high linearity
-     - 10.5
-     - 11.1
-     - 12.3
+     - 9.1
+     - 9.8
+     - 12.4
      - ns
      - extracted, step
    * - highest Vce during power-up in 2 ns, 0 C, 1.32 V
      - both ranges
      -
-     - 1.175
-     - 1.217
+     - 1.213
+     - 1.265
      - V
      - extracted, powerup
+   * - turn-on time, 2 ns ramp of vdd, ibias and hl, LO off, tails within 1 %
+     - both ranges
+     - 23.6
+     - 27.3
+     - 32.3
+     - ns
+     - extracted, turnon
+   * - IF DC offset with the LO alone, mean +- 3 sigma, I and Q pairs
+     - high linearity, +6 dBm LO
+     - -0.14
+     - -0.010 / +0.008
+     - +0.17
+     - mV
+     - extracted, quadrature (no limit)
+   * - IF DC offset with the LO alone, mean +- 3 sigma, I and Q pairs
+     - low power, 0 dBm LO
+     - -0.08
+     - -0.010 / +0.006
+     - +0.06
+     - mV
+     - extracted, quadrature (no limit)
 
 The IIP3 rows are the model's because the specification judges IIP3 on the
 model, which takes every parameter from block runs on the extracted core at
@@ -325,41 +347,29 @@ notes record the attempts at each.
    * - row
      - limit
      - worst figure
-   * - iq_phase_imbalance_high_linearity (tt, slow_cold, fast_hot)
-     - +-4 deg, 3 sigma
-     - +5.71 deg, slow_cold, 23.5 GHz
-   * - iq_phase_imbalance_low_power (tt, slow_cold, fast_hot)
-     - +-4 deg, 3 sigma
-     - -6.45 deg, fast_hot, 23.5 GHz
-   * - iq_gain_imbalance_low_power (tt, slow_cold, fast_hot)
-     - +-0.5 dB, 3 sigma
-     - -0.70 dB, fast_hot
-   * - iq_phase_imbalance_high_linearity_slow_hot
-     - +-4 deg, 3 sigma
-     - -5.23 deg, 23.5 GHz
-   * - iq_phase_imbalance_low_power_slow_hot
-     - +-4 deg, 3 sigma
-     - -6.28 deg, 23.5 GHz
    * - iq_gain_imbalance_low_power_slow_hot
      - +-0.5 dB, 3 sigma
-     - -0.92 dB
+     - -0.64 dB
    * - collector_swing_low_power
      - 0.35 to 0.42 V
-     - 0.307 V, slow_hot
+     - 0.302 V, slow_hot
 
-The phase rows miss mostly through the per-instance area draw of the buffer
-HBTs, which the tank of loaded Q 2.8 turns into phase, and the low-power gain
-rows through the polyphase split that 0 dBm of LO does not limit away.
+The low-power gain row at slow_hot misses through its nominal offset
+(-0.41 dB): the one-stage polyphase splits the buffer inputs by about 1.6 dB
+at the passive corners, and 0 dBm of LO does not limit it away. The locked
+low-power gain row meets on the ten sign-off seeds (-0.47 dB at fast_hot) but
+reads -0.53 dB over 100 samples (design notes, attempt 9). The low-power
+collector swing misses because one fixed tail cannot hold the window in both
+ranges over the rppd corners (design notes, Bias).
 
 Plots
 -----
 
 The plots are drawn by `make plots` (scripts/plots.py). The sweeps ran with
-`make sweep-lo-power` and `make sweep-lo-frequency` at tt on the circuit and
-testbenches of commit 74a13a5, before the step cap of the testbenches (which
-moves cg_db by less than 0.01 dB). The mismatch plot and the IF waveforms
-come from the sign-off run named above, and the two-tone plot from the run in
-the design notes (Two-tone run).
+`make sweep-lo-power` and `make sweep-lo-frequency` at tt on the working tree
+of commit e0bdeb3. The mismatch plot and the IF waveforms come from the run
+named above, and the two-tone plot from the run of commit d62cc5d in the
+design notes (Two-tone run), which was not redrawn on this circuit.
 
 .. image:: plots/cg_lo_power.png
 
@@ -379,9 +389,11 @@ Sign-off
 `signoff run signoff/core.toml` holds the drawn core: DRC, LVS, extraction,
 the polyphase row at the four corners and a planted layout fault. It ends
 SIGNOFF PASS. `signoff run signoff/mixer.toml` holds every row of the
-specification. In the run above it ended SIGNOFF OPEN, with 27 of 34 spec
-items met and every miss in signoff/pending, and both planted circuit faults
-caught (the crossed Q buffer inputs by function_typical, the halved tank
-shunts by iip3). Only SIGNOFF PASS is signed off, so the mixer is not.
+specification. In the run above 35 of 37 spec items met and every miss stands
+in signoff/pending, so a whole `signoff run` ends SIGNOFF OPEN. Its planted
+circuit faults, the crossed Q buffer inputs (caught by function_typical) and
+the halved tank shunts (caught by iip3), are judged in each whole run; the
+last one is named in the design notes (Run time). Only SIGNOFF PASS is signed off, so
+the mixer is not.
 
 The IP is released under the Apache License 2.0 (LICENSE).

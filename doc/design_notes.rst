@@ -20,82 +20,87 @@ extracted from its layout and nominal devices.
      - fast_hot, HL
      - fast_hot, LP
    * - tail current, I and Q (mA)
-     - 4.451, 4.450
-     - 4.433, 4.433
-     - 4.350, 4.346
-     - 4.294, 4.293
-     - 4.337, 4.347
-     - 4.306, 4.308
-     - 4.652, 4.691
-     - 4.615, 4.626
+     - 4.477, 4.477
+     - 4.463, 4.463
+     - 4.398, 4.406
+     - 4.319, 4.318
+     - 4.362, 4.367
+     - 4.329, 4.329
+     - 4.657, 4.688
+     - 4.629, 4.637
    * - lowest tail Vds with the LO on (V)
-     - 0.358
      - 0.334
-     - 0.176
-     - 0.165
-     - 0.257
-     - 0.236
-     - 0.531
-     - 0.509
+     - 0.310
+     - 0.149
+     - 0.140
+     - 0.229
+     - 0.208
+     - 0.508
+     - 0.484
    * - collector amplitude a_v (V)
-     - 0.392
-     - 0.344
-     - 0.403
-     - 0.348
-     - 0.365
-     - 0.305
-     - 0.392
-     - 0.339
-   * - main gate amplitude a_g_v (V)
-     - 0.331
-     - 0.292
+     - 0.396
+     - 0.342
+     - 0.404
+     - 0.342
+     - 0.366
+     - 0.302
+     - 0.397
      - 0.338
-     - 0.289
-     - 0.306
-     - 0.252
-     - 0.326
-     - 0.281
+   * - main gate amplitude a_g_v (V)
+     - 0.335
+     - 0.290
+     - 0.339
+     - 0.284
+     - 0.305
+     - 0.250
+     - 0.328
+     - 0.280
    * - buffer input vb, weaker / stronger (V)
-     - 0.171 / 0.174
-     - 0.077 / 0.079
-     - 0.146 / 0.179
-     - 0.065 / 0.081
-     - 0.158 / 0.193
-     - 0.071 / 0.088
-     - 0.167 / 0.204
-     - 0.076 / 0.093
+     - 0.190 / 0.193
+     - 0.091 / 0.092
+     - 0.164 / 0.199
+     - 0.078 / 0.095
+     - 0.180 / 0.217
+     - 0.086 / 0.104
+     - 0.185 / 0.223
+     - 0.089 / 0.107
    * - peak forward Vbc (V)
-     - 0.527
-     - 0.378
-     - 0.608
-     - 0.392
-     - 0.546
-     - 0.360
+     - 0.549
+     - 0.384
+     - 0.638
+     - 0.398
      - 0.572
-     - 0.410
+     - 0.368
+     - 0.592
+     - 0.417
    * - highest Vce (V)
-     - 1.168
-     - 1.173
-     - 1.315
-     - 1.233
-     - 1.143
-     - 1.118
-     - 1.093
-     - 1.108
+     - 1.238
+     - 1.202
+     - 1.403
+     - 1.270
+     - 1.228
+     - 1.156
+     - 1.153
+     - 1.138
    * - phase error at the gates (deg)
-     - +0.10
-     - +0.01
-     - +1.45
-     - +1.38
-     - -1.20
-     - -1.48
-     - -1.50
-     - -1.81
+     - -0.10
+     - -0.15
+     - -0.03
+     - -0.12
+     - +0.15
+     - -0.27
+     - +0.27
+     - -0.36
 
-The figures come from the nominal quadrature runs (24 GHz) of the whole CI
-run of commit 4bd3af0, at each corner's own supply and temperature.
+The figures come from the nominal quadrature runs (24 GHz) of the whole
+run of every spec row of commit e0bdeb3, at each corner's own supply and
+temperature. That run is the clean run of a `signoff run signoff/mixer.toml
+--only faults` on the working tree of the commit (build/signoff/mixer/faults/
+clean-spec), which simulates every row of the specification with the decks
+and seeds of the sign-off; it is called the whole run of commit e0bdeb3
+below.
 
-The peak forward Vbc of the conducting device reaches 0.55 to 0.60 V in high
+The peak forward Vbc of the conducting device reaches 0.55 to 0.64 V in high
 linearity, above the 0.5 V of the plan. Part of it is a common-mode swing at
 twice the LO frequency on the collectors. It was left there because it costs
 nothing measurable: at slow_cold in high linearity the base current of one
@@ -115,17 +120,22 @@ from 11 s to 30 s.
 Bias
 ----
 
-Each LO buffer has its own tail replica loop. An npn13G2 replica at vbb, with
-its emitter held at the low-pass-filtered common emitter of its own pair by a
-level-shift diode, sits over an nMOS a fifth of a tail, and the loop forces
-the replica to carry 0.9 mA. Tail and replica nMOS are 0.26 um long, where
+Each LO buffer is five Nx=1 npn13G2 devices a side over a 120 um by 0.26 um
+tail, with a 60 pH inductor between the common emitter and the tail drain
+that parts the pair's current at twice the LO frequency from the tail's
+capacitance (attempt 9). Each buffer has its own tail replica loop. An
+npn13G2 replica, with its emitter held at the low-pass-filtered tail drain of
+its own buffer by a level-shift diode at 200 uA, sits over an nMOS a fifth of
+a tail, and the loop forces the replica to carry 0.9 mA. Tail and replica nMOS are 0.26 um long, where
 the kit's 2 nm length draw moves their current by 0.0 to 0.4 % (against 1.5
 to 2.5 % at 0.13 um), so the four draws of the two loops no longer rule the
 low-power gain spread. The I and Q common emitters differ by up to
 16 mV with the LO on, which one shared gate line turned into a 6 % tail
 split. The tail sources are cascoded pMOS fed from a reference branch of
-their own, and the pMOS source gate is bypassed to vdd so that the gate-line
-step at the LO start does not couple into it.
+their own at 200 uA, and the source and cascode gates are bypassed to vdd so
+that the gate-line step at the LO start couples little into them; the
+reference's current sets how fast what does couple comes back (Design
+failures, ibias step at slow_cold with five pair devices a side).
 
 Tail reference against the collector window
    The collector amplitude follows a1 I Rp. With the tails a fixed 45 times
@@ -509,7 +519,10 @@ compression of the whole circuit.
 
 On commit 3b36c42 (attempt 6, tail and replica at 0.26 um) the same sweep
 reads +4.22 dBm at tt and +2.46 dBm at slow_hot, 0.16 and 0.11 dB under
-commit aecb716, with small-signal gains of -5.91 and -5.32 dB.
+commit aecb716, with small-signal gains of -5.91 and -5.32 dB. On commit
+8595e3c (attempt 9, five devices a side with the tail filter) it reads
++4.43 dBm at tt and +2.59 dBm at slow_hot, with small-signal gains of -5.85
+and -5.23 dB.
 
 The compression point rose by about 1.1 dB at both corners, mostly because the
 extracted RF buses lower the balun ratio from 0.83 to 0.74, which trades
@@ -636,7 +649,8 @@ run, most of it in the transistor runs.
 
 The second planted circuit fault (tests/faults/halved_tank_shunt.patch)
 draws the tank shunt rppd of lo_buffer 4 um wide instead of 2 um, which halves
-them to 99 ohm. In a patched copy the gate amplitude at slow_hot falls from
+them (198 to 99 ohm on the ten-device buffer, 177 to 89 ohm on the five-device
+buffer of attempt 9). On commit d62cc5d, in a patched copy the gate amplitude at slow_hot falls from
 0.31 to 0.19 V and the model's IIP3 to +6.83 dBm at slow_hot, +7.87 dBm at
 fast_hot, +9.20 dBm at tt and +10.65 dBm at slow_cold, so the iip3 row fails.
 The model still follows the transistors there (cg_error_db +0.041 dB at
@@ -773,6 +787,21 @@ the table above. The same nominal quadrature run (slow_cold, high linearity,
 3cb2626 and 6.56 s on this circuit, so about 10 % comes from the circuit of
 attempt 6 and the rest from the host. No bench was shortened to take it
 back; that stays open.
+
+A whole `signoff run signoff/mixer.toml` of commit e0bdeb3 (attempt 9, the
+powerup runs at 36 ns), made on the working tree while the datasheet sweeps
+ran beside it on two more cores, took 30 min 36 s of wall time and 196 min of
+user CPU time for the mixer alone. Its ngspice analysis time, summed from
+the run logs, was 52.6 min for the quadrature bench (392 runs), 40.2 min for
+conversion (88), 33.0 min for powerup (8), 26.5 min for rangeswitch (8),
+9.1 min for step (4) and 1.2 min for turnon (8). Paired runs of the same
+nominal quadrature deck (slow_cold, high linearity, +6 dBm, 0 C, 1.08 V) of
+attempt 6 and of attempt 9 on this machine gave 7.2 and 9.5 s, 6.9 and
+7.6 s, 10.1 and 6.2 s, 6.9 and 7.4 s, and 6.6 and 6.1 s of analysis time,
+with 6461 and 6385 Newton iterations, so a single run's time moves by 20 to
+40 % with the load of the host, and no difference between the two circuits
+shows above that. The whole run stays over the
+180 min.
 
 The whole run of commit d62cc5d took 28 min 51 s of wall time and 199 min of
 user CPU time, the sign-off of the core and both fault runs (278 s for the
@@ -1802,7 +1831,11 @@ iq_phase_imbalance rows (locked, and the project's rows at slow_hot)
    capacitance (shorter LO lines or fewer HBT instances per side), a
    quadrature network whose amplitude balance does not follow RC, with drive
    to spare at 0 dBm, or a lower-Q tank with more tail current than the tail
-   rows allow. The rows stay listed with these figures.
+   rows allow. The rows stayed listed with these figures until attempt 9
+   (below): five devices a side with a tail filter at twice the LO frequency
+   meet all four phase rows on the sign-off seeds (+2.89 and +3.22 degrees at
+   slow_cold, +3.13 and -3.22 degrees at slow_hot) and the two locked rows'
+   worst corners on 100 samples (+2.36 and -2.80 degrees).
 
 iq_gain_imbalance_low_power (locked) and its slow_hot row
    Attempt 1, first cut: 0.51 dB at slow_cold and 0.78 dB at slow_hot.
@@ -1819,6 +1852,17 @@ iq_gain_imbalance_low_power (locked) and its slow_hot row
    slow_cold, -0.70 dB at fast_hot and -0.92 dB at slow_hot. The ten HBTs a side
    load the filter more, so vb at 0 dBm is 0.065 to 0.081 V, below the
    0.08 V of the window at most corners, and the buffers limit less.
+   Attempt 6 (tail and replica at 0.26 um) met the locked row on the sign-off
+   seeds (-0.450 dB at fast_hot) and took the sigma from 0.15 to 0.19 dB down
+   to 0.07 to 0.10 dB. Attempt 9 reads -0.467 dB on the sign-off seeds and
+   -0.643 dB at slow_hot, and over 100 samples -0.534 dB at fast_hot and
+   -0.728 dB at slow_hot: the offset of the low-power range at the bcs
+   passives (-0.28 and -0.41 dB nominal) is what is left. The one-stage
+   polyphase splits the buffer inputs by 1.6 to 1.7 dB at the passive
+   corners, and at 0 dBm the buffers pass part of it on. The two-stage
+   filters of attempts 2 and 3 removed the split but cost the low-power drive
+   or added inductors; a drive step keyed on hl was not used (Y2, P1, P2).
+   The slow_hot row stays listed.
 
 collector_swing_low_power (0.35 to 0.42 V)
    Attempt 1, first cut: 0.312 V at slow_hot. Attempt 2, cascoded tails
@@ -1828,6 +1872,9 @@ collector_swing_low_power (0.35 to 0.42 V)
    schematic. Attempt 4, commit aecb716: 0.307 V at slow_hot, 0.344 to 0.348 V
    at the other corners. With a fixed tail the window cannot hold both
    ranges over the rppd corners (see Bias), and the row stays listed.
+   Attempt 9 (five devices a side, 177 ohm shunt set for the high-linearity
+   window at slow_cold): 0.302 V at slow_hot and 0.342 V at best at the
+   other corners, with the high-linearity swing at 0.366 to 0.404 V.
 
 range_switch_settling rows (met)
    Attempt 1, ladder at 100 uA: 27.95 ns at tt. Attempt 2, ladder at 300 uA:
@@ -2135,13 +2182,13 @@ Open items
   sources, removing harmonics 2 to 4 raised the conversion gain from -5.93 to
   -5.36 dB, so a trap at twice the LO frequency on the collectors could take
   back about 0.5 dB. It was not tried on the circuit.
-- The bias settles slowly after power-up: at slow_cold and 1.32 V the tail
-  current is 4.24 mA 30 ns after the ramp and still rising, and the highest
-  Vce reaches its steady value 53 to 64 ns after the ramp starts (see Design
-  failures and Run time).
-- The buffer input at 0 dBm LO is 0.065 to 0.081 V, below the 0.08 V of the
-  plan's window at most corners, because the ten HBTs a side load the
-  polyphase outputs.
+- The bias settles in 24 to 33 ns after power-up without LO (turn_on_time),
+  and with the LO on the highest Vce creeps up by under 0.5 mV after 36 ns,
+  where the powerup runs now end (Run time).
+- The buffer input at 0 dBm LO is 0.078 to 0.107 V with five HBTs a side
+  (nominal low-power quadrature runs of the whole run of commit e0bdeb3 at
+  24 GHz), the weakest at slow_cold, just under the 0.08 V of the plan's
+  window.
 - At the crossing ff, 1.32 V, 70 C with wcs passives the high-linearity
   collector amplitude is 0.428 V, over the 0.42 V of the window.
 - The RF balun ratio is 0.74 at tt in high linearity with the extracted RF
@@ -2150,6 +2197,10 @@ Open items
 - vce_max is judged on nominal devices. Over the ten sign-off samples at
   slow_cold (high linearity, +6 dBm, 0 C, 1.08 V, 24 GHz; `signoff sim
   signoff/mixer.toml quadrature --corner slow_cold --samples 10` with those
-  pinned) the worst sample reads 1.352 V against 1.315 V nominal, and over
+  pinned) the worst sample read 1.352 V against 1.315 V nominal, and over
   100 samples at 23.5 GHz 1.420 V, under the 1.45 V of the row, on commit
-  3b36c42.
+  3b36c42. On the five-device buffer (commit 8595e3c, 23.5 GHz) the ten
+  sign-off samples reach 1.457 V and 100 samples 1.490 V against 1.403 V
+  nominal: samples stand above the 1.45 V that the row judges on nominal
+  devices. What carries the spread (sigma 24 mV over the ten) was not run
+  down here.

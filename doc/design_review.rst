@@ -349,17 +349,20 @@ degrees, 0.01 dB and 2 mV of them, and gives the model's figures.
        -0.42 dB at the passive corners.
      - serious
      - Budget per mechanism first (design notes, I/Q balance budget). The
-       polyphase filter is drawn point-symmetric with its branches balanced.
-       Attempt 5 (design notes, Missed limits and attempts) met the three
-       rows but broke vce_max and the settling rows, and is not committed.
-     - the three rows stay listed in signoff/pending; attempt 5 is recorded
-       with its whole run in the design notes.
+       tail and replica at 0.26 um (attempt 6), then five pair devices a side
+       with a 60 pH tail filter and a faster tail reference (attempt 9,
+       committed). Both phase rows and the low-power gain row meet on the
+       sign-off seeds; the low-power gain misses on 100 samples (3 sigma
+       -0.534 dB at fast_hot), from its nominal offset.
+     - phase and gain rows of the whole run named in the README; 100-sample
+       runs of attempt 9 in the design notes.
    * - X2
      - The halved-shunt fault patch leaves the old resistance in the comment
        of the patched line.
      - moderate
-     - The comment of the patched line gives the 99 ohm of the patched
-       device.
+     - The comments of the patched copy give the patched device's 89 ohm
+       and the rp of about 77 ohm that it sets, for the 177 ohm shunt of
+       attempt 9.
      - faults of signoff/mixer.toml in the whole run named in the README.
    * - X3
      - The powerup bench ends while the tails still rise, so the bias turn-on
@@ -372,14 +375,17 @@ degrees, 0.01 dB and 2 mV of them, and gives the model's figures.
    * - X4
      - vce_max is judged on nominal devices only.
      - moderate
-     - Recorded once over the ten sign-off samples at slow_cold.
-     - quadrature bench at slow_cold with ten samples (design notes, Missed
-       limits and attempts).
+     - Recorded over the ten sign-off samples at slow_cold: 1.457 V at
+       23.5 GHz on attempt 9 (1.490 V over 100 samples), above the 1.45 V
+       that the row judges on nominal devices (1.403 V). Not changed.
+     - quadrature bench at slow_cold with ten and 100 samples (design notes,
+       attempt 9 and Open items).
    * - X5
      - The IF DC offset with the LO alone is not printed.
      - moderate
      - The quadrature bench prints if_dc_i_mv and if_dc_q_mv, the window
-       means of the differential IF voltages. No limit.
+       means of the differential IF voltages. No limit. The datasheet gives
+       their mean +- 3 sigma over the samples of the whole run.
      - quadrature bench over the samples of the whole run, in the datasheet.
    * - X6
      - The layout plot has no scale.
@@ -425,33 +431,36 @@ degrees, 0.01 dB and 2 mV of them, and gives the model's figures.
      - 236 CPU minutes cannot pass CI's cut on a 2-core machine.
      - serious
      - Quadrature window of 12 LO periods from 0.7 ns, conversion window from
-       0.7 ns. The powerup run was lengthened to 45 ns to reach its peak.
+       0.7 ns. The powerup run, lengthened to 45 ns to reach its peak, ends at
+       36 ns again, since with the 200 uA tail reference every corner's
+       highest Vce is within 0.5 mV of its 45 ns value by then. Still over
+       180 CPU minutes (design notes, Run time).
      - CPU time of the whole run (design notes, Run time).
    * - Z1
      - Ten pair devices a side are twice as many as needed; the HBT term grows as the square root of the count.
      - serious
-     - Five Nx=1 devices a side with the load inductor at 370 pH and the shunt at 177 ohm (attempt 7). Not committed: it broke tail_step_settling at slow_cold (Z5).
-     - attempt 7 in the design notes: 30 samples at slow_cold, high linearity, 23.5 GHz, phase sigma 0.80 degrees, against 1.18 degrees on 100 samples of the committed circuit.
+     - Five Nx=1 devices a side with the load inductor at 370 pH and the shunt at 177 ohm, committed with the tail filter and the 200 uA tail reference (attempt 9).
+     - attempt 9 in the design notes: 100 samples at slow_cold, high linearity, 23.5 GHz, phase sigma 0.77 degrees, against 1.18 degrees on 100 samples of attempt 6.
    * - Z2
      - Fewer devices do not move the nominal offsets; the AM-to-PM lives in the pair current and the common-emitter impedance.
      - serious
-     - Tail geometry, pair count and tail filter chosen as one design (attempts 6 to 8); the sense network on the tail drain is part of the node.
+     - Tail geometry, pair count and tail filter chosen as one design (attempts 6 to 9); the sense network on the tail drain is part of the node.
      - gate errors of every state at slow_cold and fast_hot before and after (design notes, attempts 7 and 8): +1.12 and -1.35 degrees at 24 GHz with five devices, -0.45 to +0.43 degrees with the filter at 23.5 GHz.
    * - Z3
      - A range-switched common-emitter capacitance breaks vce_max in low power at +6 dBm.
      - serious
      - No range-switched element. The tail filter is fixed and works at both LO levels in both ranges.
-     - vce_max and gate error in all four states at slow_cold and fast_hot for attempt 8 (design notes, table of attempt 8): 1.406 V at worst.
+     - vce_max and gate error in all four states at slow_cold and fast_hot for attempt 8 (design notes, table of attempt 8): 1.406 V at worst; vce_max of attempt 9 in the whole run named in the README (1.403 V).
    * - Z4
      - Five changes at once, nothing landed.
      - serious
-     - Landed in steps: tail and replica at 0.26 um first (attempt 6, committed on its own). Steps 2 and 3 were run on their own and did not land (Z5).
+     - Landed in steps: tail and replica at 0.26 um first (attempt 6, committed on its own). Steps 2 and 3 were run on their own (attempts 7 and 8) and landed together with the faster tail reference that the step bench needed (attempt 9).
      - the benches of each step, named under attempts 6 to 8 in the design notes; the whole CI run named in the README.
    * - Z5
      - The longer tail and five devices spend the headroom of the tail sources at 1.08 V.
      - moderate
-     - Headroom and vce table of the combination (attempt 8). The five-device buffer left the cascoded pMOS sources without headroom at slow_cold, so the ibias step did not settle; wider tails settled it but saturated the replica HBT at fast_hot. Open.
-     - design notes, Design failures (ibias step at slow_cold with five pair devices a side) and attempt 8; tail_step_settling stays met on the committed circuit.
+     - Headroom and vce table of the combination (attempt 8). The step failure was first read as the pMOS sources out of headroom; saved node voltages showed the cascodes with 0.25 V of Vds and the gate-line kick at the LO start recovering slowly on tcas instead. The tail reference at 200 uA with half the rtcas and ccas at 35 um settles the step (12.4 ns at slow_cold) with the 120 um tail.
+     - design notes, Design failures (ibias step at slow_cold with five pair devices a side) and attempt 9; tail_step_settling and tail_settled_high_linearity in the whole run named in the README.
    * - Z6
      - The whole run took 179 CPU minutes against 180.
      - moderate
@@ -470,13 +479,13 @@ degrees, 0.01 dB and 2 mV of them, and gives the model's figures.
    * - Z9
      - A filter at twice the LO frequency in each tail removes the AM-to-PM without raising vce.
      - serious
-     - Tail inductor of 60 pH between common emitter and tail drain, from a sweep of 50 to 110 pH at the passive corners (attempt 8). Not committed, since it sits on the five-device circuit of Z1.
-     - attempt 8: 100 samples at 23.5 GHz, 3 sigma +2.35 degrees (slow_cold, high linearity) and -2.80 degrees (fast_hot, low power).
+     - Tail inductor of 60 pH between common emitter and tail drain, from a sweep of 50 to 110 pH at the passive corners (attempt 8), committed in attempt 9.
+     - attempt 9: 100 samples at 23.5 GHz, 3 sigma +2.36 degrees (slow_cold, high linearity) and -2.80 degrees (fast_hot, low power).
    * - P1
      - An attenuation switched by hl needs more low-power drive than the LO gives.
      - serious
      - Not used; the offset is taken in the buffers (Z9).
-     - design notes, attempt 8.
+     - design notes, attempts 8 and 9.
    * - P2
      - A drive step keyed on hl widens the span of base drive over the four states.
      - serious
@@ -485,8 +494,8 @@ degrees, 0.01 dB and 2 mV of them, and gives the model's figures.
    * - P3
      - The steps spend the headroom that Z5 protects.
      - serious
-     - The headroom table of the combination was made before landing step 2, and step 2 did not land because of it.
-     - design notes, attempt 8 and Design failures.
+     - The headroom table of the combination was made before landing step 2. Step 2 landed only with the faster tail reference; the lowest tail Vds with the LO on is 0.140 V at slow_cold in low power and 0.149 V in high linearity at their own LO levels, and 0.100 V in high linearity at 0 dBm (a vce_max point).
+     - design notes, attempts 8 and 9, Operating point and Design failures.
    * - P4
      - A switched element in the LO path adds odd harmonics.
      - moderate
@@ -500,20 +509,20 @@ degrees, 0.01 dB and 2 mV of them, and gives the model's figures.
    * - T1
      - The loop sensed the common emitter above the filter inductor, and a constant loss put the 47 GHz loss at DC.
      - serious
-     - The loop senses the tail drain; the tail inductor model has 0.3 ohm at DC and a parallel loss for Q 10 at 48 GHz (attempt 8).
-     - tails of attempt 8: 4.327 to 4.691 mA over the four corners.
+     - The loop senses the tail drain; the tail inductor model has 0.3 ohm at DC and a parallel loss for Q 10 at 48 GHz (attempts 8 and 9).
+     - tail rows of the whole run named in the README: 4.318 to 4.688 mA.
    * - T2
      - quadrature.sp reads the tail Vds above the inductor.
      - moderate
-     - The bench of attempt 8 reads it at the tail drain. The committed bench has no inductor, so its common emitter is the tail drain.
+     - The quadrature bench reads the tail Vds at the tail drain, below the inductor.
      - attempt 8, lowest tail Vds 0.100 V (slow_cold, high linearity, 0 dBm).
    * - T3
      - The filter raises the collector fundamental; the shunt must be set again.
      - moderate
-     - Shunt 177 ohm; attempt 8 reads 0.408 V at slow_cold in high linearity and vce_max 1.403 V.
-     - attempt 8 in the design notes.
+     - Shunt 177 ohm; attempt 9 reads 0.404 V at slow_cold in high linearity and vce_max 1.403 V.
+     - collector_swing_high_linearity and vce_max in the whole run named in the README.
    * - T4
      - The residual mean at fast_hot in low power is the polyphase filter's own base error.
      - moderate
      - Not changed; with the 60 pH filter the fast_hot low-power mean is -0.48 degrees on 100 samples.
-     - attempt 8: |mean| + 3 sigma 2.80 degrees.
+     - attempt 9: |mean| + 3 sigma 2.80 degrees on 100 samples.
