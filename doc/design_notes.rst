@@ -803,6 +803,20 @@ with 6461 and 6385 Newton iterations, so a single run's time moves by 20 to
 shows above that. The whole run stays over the
 180 min.
 
+The whole `.ci/run` of commit f0f9b88 on a clean clone with an empty HOME
+ended with exit 0: core SIGNOFF PASS, mixer SIGNOFF OPEN with 35 of 37 spec
+items met and every miss in signoff/pending, both circuit faults caught (the
+halved shunts by iip3, +6.45 dBm at slow_hot), 111 tests passed, in 31 min
+36 s of wall time and 215 min of user CPU time on 8 cores. Its ngspice
+analysis time, summed from the run logs, was 44.4 min for quadrature (392
+runs), 41.2 min for conversion (88), 33.2 min for powerup (8), 27.4 min for
+rangeswitch (8), 10.9 min for step (4) and 1.3 min for turnon (8). The
+powerup runs, at 36 ns, took as long in all as the 45 ns runs of commit
+4bd3af0 (32.4 min); why the five-device circuit's power-up costs more per
+nanosecond was not run down. Every row value of this run equals that of the
+whole run of commit e0bdeb3 that the README quotes (the two values.csv files
+compared line by line).
+
 The whole run of commit d62cc5d took 28 min 51 s of wall time and 199 min of
 user CPU time, the sign-off of the core and both fault runs (278 s for the
 mixer's, which reruns the model bench at four corners) included. At the run
@@ -2137,7 +2151,9 @@ Attempt 9: attempt 8 with a faster tail reference (committed)
    to 1 ratio) and ccas at 35 um instead of 25 um (Design failures, ibias
    step at slow_cold with five pair devices a side). Runs of `signoff sim
    signoff/mixer.toml BENCH` on the working tree of the commit, every bench
-   at its rows' corners and the ten sign-off seeds:
+   at its rows' corners and the ten sign-off seeds (the conversion and model
+   benches with ccas still at 25 um; the whole run of commit e0bdeb3 reads
+   the same gain-imbalance figures):
 
    - quadrature: iq_phase_imbalance_high_linearity 3 sigma +2.89 degrees
      (slow_cold, 23.5 GHz), iq_phase_imbalance_low_power +3.22 degrees
@@ -2149,7 +2165,7 @@ Attempt 9: attempt 8 with a faster tail reference (committed)
    - conversion: iq_gain_imbalance_low_power 3 sigma -0.467 dB (fast_hot),
      high linearity 0.141 dB (slow_cold), the slow_hot low-power row
      -0.643 dB (still missed), conversion gain -6.41 dB (high linearity) and
-     -6.59 dB (low power) at worst, power 14.69 mW at tt.
+     -6.59 dB (low power) at worst, power 14.68 mW at tt.
    - step 12.4 ns at slow_cold; range switch 18.18 ns (gates), 7.75 ns
      (tails) and 1.402 V; powerup vce 1.265 V (45 ns runs); turn-on 32.3 ns
      at slow_cold; tail loop phase margin 89.1 degrees at worst.
