@@ -253,7 +253,7 @@ def mechanisms(subckts, places, extra_on, sigmas, hbt="nx"):
     hbts = members(places, "lo_buffer", lambda d, n: side_of(n[0]) if d.model == "npn13g2" else None)
     found.append(Mechanism("buffer_hbt", "emitter area of one pair HBT, Nx times 1 +- sigma", hbts,
                            hbt, lambda d: sigmas["hbt_area"], True))
-    tails = members(places, "lo_buffer", lambda d, n: phase_of(n[0]) if d.model == "sg13_lv_nmos" and n[0].startswith(("ce", "td")) else None)
+    tails = members(places, "lo_buffer", lambda d, n: phase_of(n[1]) if d.model == "sg13_lv_nmos" and re.match(r"^vtail[iq]$", n[1]) else None)
     found.append(Mechanism("buffer_tail_l", "length of the tail nMOS", tails, "l", lambda d: sigmas["nmos_dl"], False))
     found.append(Mechanism("buffer_tail_vth", "threshold of the tail nMOS", tails, "delvto",
                            lambda d: threshold_sigma("nmos", spice_number(d.params["w"]), spice_number(d.params["l"]), sigmas), False))
