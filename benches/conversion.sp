@@ -7,10 +7,13 @@ hohlweg-mixer conversion: gain, i/q imbalance, if quadrature and power
 .csparam flo={flo}
 .csparam frf={frf}
 .csparam tstart={tstart}
-* the step is capped just under the size that truncation-error control settles at for this lo drive,
-* because a larger step is mostly rejected after its newton solve. trtol=10 lets that size grow by a fifth.
-.param tmax={lo_dbm > 3 ? 0.75p : 0.9p}
-.options reltol=1e-4 method=gear trtol=10
+* trapezoidal integration at a 1.3 ps cap, 32 points a 24 GHz period. at slow_cold (high linearity) and
+* slow_hot (low power), nominal, against a run at 0.25 ps with reltol 1e-5 it reads the conversion gain within
+* 0.006 dB, the gain imbalance within 0.005 dB and the if phase within 0.04 deg; gear at 0.75 and 0.9 ps read the
+* low-power gain 0.080 dB low, since gear damps the lo tanks at these steps, and took 1.4 to 1.7 times the
+* newton iterations. the step stays at the cap, so trtol does not act.
+.param tmax=1.3p
+.options reltol=1e-3 method=trap trtol=10
 
 .include ../cells/hohlweg_mixer.spice
 

@@ -8,10 +8,13 @@ hohlweg-mixer lo quadrature at the switch gates, lo-to-rf isolation and buffer s
 .csparam periods={periods}
 .csparam lo_dbm={lo_dbm}
 .csparam rsource={rsource}
-* the step is capped just under the size that truncation-error control settles at for this lo drive,
-* because a larger step is mostly rejected after its newton solve. trtol=10 lets that size grow by a fifth.
-.param tmax={lo_dbm > 3 ? 0.65p : 0.9p}
-.options reltol=1e-4 method=gear trtol=10
+* trapezoidal integration at a 1.3 ps cap, 32 points a 24 GHz period. at slow_cold, nominal, against a run at
+* 0.2 ps with reltol 1e-5 it reads the phase error within 0.011 deg (high linearity) and 0.020 deg (low power)
+* and vce_max within 1.2 mV; gear at 0.65 and 0.9 ps was 0.028 and 0.074 deg off, since gear damps the lo
+* tanks at these steps, and took 1.4 to 1.8 times the newton iterations. the step stays at the cap, so
+* trtol does not act; reltol 1e-4 moved the phase error by 0.023 deg at 1.3 times the iterations.
+.param tmax=1.3p
+.options reltol=1e-3 method=trap trtol=10
 
 .include ../cells/hohlweg_mixer.spice
 

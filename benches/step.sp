@@ -6,11 +6,12 @@ hohlweg-mixer tail loop settling after a 5 % step of ibias with the lo running
 .csparam flo={flo}
 .csparam tstep={tstep}
 .csparam band={band}
-* the step is capped just under the size that truncation-error control settles at for this lo drive,
-* because a larger step is mostly rejected after its newton solve. trtol=14 is looser than in the
-* quadrature and conversion benches, since the settling time judged here did not move with it.
-.param tmax={lo_dbm > 3 ? 0.75p : 0.9p}
-.options reltol=1e-4 method=gear trtol=14
+* trapezoidal integration at a 1.5 ps cap, 28 points a 24 GHz period, as in the powerup and rangeswitch
+* benches. at slow_cold it reads the settling time 0.17 ns shorter than gear at 0.75 ps (12.25 against
+* 12.42 ns) and the tail steps within 0.01 of a percent, at 0.55 times the newton iterations. the step stays
+* at the cap.
+.param tmax=1.5p
+.options reltol=1e-3 method=trap trtol=14
 
 .include ../cells/hohlweg_mixer.spice
 

@@ -5,9 +5,9 @@ hohlweg-mixer model block run: lo phasors and bias at the switch gates, rf sourc
 .csparam flo={flo}
 .csparam tstart={tstart}
 .csparam periods={periods}
-* step cap and trtol as in the conversion and quadrature benches, which hold the same circuit and drive
-.param tmax={lo_dbm > 3 ? 0.65p : 0.9p}
-.options reltol=1e-4 method=gear trtol=10
+* step cap, method and reltol as in the conversion and quadrature benches, which hold the same circuit and drive
+.param tmax=1.3p
+.options reltol=1e-3 method=trap trtol=10
 
 xdut rf lo ifip ifin ifqp ifqn ibias hl vdd 0 hohlweg_mixer
 
