@@ -16,6 +16,7 @@ xbufq bq bq cqp cqn ceq tdq vtailq vdd 0 lo_buffer
 xloadi lb lb lip lin lei ldi vtaili vdd 0 lo_buffer
 vriseload lb lbb {rise}
 ecopy lbb 0 vbb 0 1
+* the replica nmos copy has the geometry of bias_gen's xnrepi, which a project test holds it to
 xrgload ldi vtaili 0 0 sg13_lv_nmos w=24u l=0.26u ng=6
 
 * supply, reference current and range pin
