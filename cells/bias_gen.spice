@@ -68,7 +68,8 @@ xqshiftq bshiftq bshiftq cmq vss npn13G2 Nx=4
 
 * tail replica loops
 * the tail sources are cascoded, so the mirror ratio holds over the 0.3 to 0.8 V
-* that the gate lines see, and rtcas leaves about 0.13 V across each source device.
+* that the gate lines see, and rtcas leaves 0.13 to 0.15 V across each source device
+* (0.128 V at slow_hot, 0.145 V at tt, operating points of the quadrature deck with the lo off).
 * ccas and cptail hold the source and cascode gates against the gate-line step at
 * the lo start, which would otherwise come back through cgd as a slow tail drift.
 * the gate lines fall 85 mV at the lo start at slow_cold, and their kick through the
