@@ -119,11 +119,12 @@ slow_cold (ss, 1.08 V, 0 C, wcs passives and HBT), slow_hot (ss, 1.08 V,
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the whole run of every spec row of commit
-e0bdeb3 (2026-12-24), unless the table names another run: the clean run of a
-`signoff run signoff/mixer.toml --only faults` on the working tree of that
-commit, which simulates every row of the specification with the decks and
-seeds of the sign-off (design notes, Operating point). Minimum and maximum are over
+Every figure below comes from the whole `signoff run signoff/mixer.toml` of
+commit a5de456 (2026-12-24), unless the table names another run. It was run
+on the working tree with the files of that commit before it was made, and it
+simulates every row of the specification with the decks and seeds of the
+sign-off (design notes, Run time); the later commits change no deck and no
+device. Minimum and maximum are over
 the four corners, typical is tt. In rows with mismatch, minimum and maximum are
 the lowest mean - 3 sigma and the highest mean + 3 sigma of ten fixed-seed
 samples at the corners named, and typical is the nominal tt run. The source
@@ -146,22 +147,22 @@ conditions are those of the specification: RF at 24.24 GHz from 50 ohm, LO at
      - source, bench
    * - conversion gain, weaker of I and Q
      - high linearity, +6 dBm LO, RF -20 dBm
-     - -6.41
-     - -5.88
-     - -5.25
+     - -6.38
+     - -5.85
+     - -5.22
      - dB
      - extracted, conversion
    * - conversion gain, weaker of I and Q
      - low power, 0 dBm LO, RF -20 dBm
-     - -6.59
-     - -6.03
-     - -5.93
+     - -6.51
+     - -5.96
+     - -5.86
      - dB
      - extracted, conversion
    * - Q IF over I IF, RF above the LO
      - high linearity
-     - 90.18
-     - 90.18
+     - 90.20
+     - 90.21
      - 90.37
      - deg
      - extracted, conversion
@@ -174,35 +175,35 @@ conditions are those of the specification: RF at 24.24 GHz from 50 ohm, LO at
      - extracted, conversion
    * - I/Q gain imbalance, mismatch (tt, slow_cold, slow_hot, fast_hot)
      - low power
-     - -0.64
-     - -0.014
+     - -0.65
+     - -0.017
      - +0.42
      - dB
      - extracted, conversion (slow_hot misses, see Pending rows)
    * - LO quadrature error at the switch gates, mismatch, 23.5 to 24.5 GHz
      - high linearity
-     - -2.48
-     - -0.10
-     - +3.13
+     - -2.47
+     - -0.09
+     - +3.15
      - deg
      - extracted, quadrature
    * - LO quadrature error at the switch gates, mismatch, 23.5 to 24.5 GHz
      - low power
-     - -3.22
-     - -0.15
-     - +3.22
+     - -3.21
+     - -0.11
+     - +3.29
      - deg
      - extracted, quadrature
    * - LO-to-RF isolation, mean - 3 sigma
      - high linearity, LO at 24 GHz
      - 65.3
-     - 94.1
+     - 94.2
      -
      - dB
      - extracted, quadrature
    * - LO-to-RF isolation, mean - 3 sigma
      - low power, LO at 24 GHz
-     - 68.0
+     - 67.9
      - 88.3
      -
      - dB
@@ -216,25 +217,25 @@ conditions are those of the specification: RF at 24.24 GHz from 50 ohm, LO at
      - extracted, conversion
    * - IIP3, two tones
      - high linearity, +6 dBm LO
-     - +12.58
-     - +15.38
-     - +17.40
+     - +12.62
+     - +15.40
+     - +17.43
      - dBm
      - model (lowest at slow_hot, highest at slow_cold)
    * - IIP3, two tones
      - low power, 0 dBm LO
      - +7.63
-     - +9.85
-     - +10.37
+     - +9.87
+     - +10.40
      - dBm
      - model, no limit in the specification
    * - IIP3, two tones, -12 dBm per tone
-     - high linearity, tt
-     -
-     - +15.03
+     - high linearity, tt and slow_hot
+     - +11.43
+     - +12.88
      -
      - dBm
-     - extracted, `make two_tone` (design notes, Two-tone run)
+     - extracted, `make two_tone` and slow_hot runs (design notes, Two-tone run)
    * - input 1 dB compression point
      - high linearity, tt and slow_hot
      - +2.59
@@ -244,9 +245,9 @@ conditions are those of the specification: RF at 24.24 GHz from 50 ohm, LO at
      - extracted, compression, commit 8595e3c (design notes, Linearity guard)
    * - model gain less the transistors' gain
      - high linearity, RF -20 dBm
+     - -0.007
+     - +0.005
      - +0.021
-     - +0.034
-     - +0.049
      - dB
      - model against extracted, model
    * - highest Vce of any npn13G2, both ranges, 0 and +6 dBm LO, 0 and 70 C, 1.08 and 1.32 V
@@ -260,21 +261,21 @@ conditions are those of the specification: RF at 24.24 GHz from 50 ohm, LO at
      - both ranges
      - 4.32
      - 4.46 to 4.48
-     - 4.69
+     - 4.68
      - mA
      - extracted, quadrature
    * - LO-buffer collector amplitude
      - high linearity
-     - 0.366
+     - 0.365
      - 0.396
      - 0.404
      - V
      - extracted, quadrature
    * - LO-buffer collector amplitude
      - low power
-     - 0.302
-     - 0.342
-     - 0.342
+     - 0.303
+     - 0.344
+     - 0.344
      - V
      - extracted, quadrature (misses at slow_hot)
    * - tail loop phase margin at the LO-on point
@@ -293,15 +294,15 @@ conditions are those of the specification: RF at 24.24 GHz from 50 ohm, LO at
      - extracted, rangeswitch
    * - tail settling after a 5 % step of ibias, within 10 %
      - high linearity
-     - 9.1
+     - 9.0
      - 9.8
-     - 12.4
+     - 12.3
      - ns
      - extracted, step
    * - highest Vce during power-up in 2 ns, 0 C, 1.32 V
      - both ranges
      -
-     - 1.213
+     - 1.214
      - 1.265
      - V
      - extracted, powerup
@@ -330,10 +331,12 @@ conditions are those of the specification: RF at 24.24 GHz from 50 ohm, LO at
 The IIP3 rows are the model's because the specification judges IIP3 on the
 model, which takes every parameter from block runs on the extracted core at
 the same corner and reproduces the transistors' conversion gain within
-0.05 dB at every corner. The full two-tone run at tt reads +15.03 dBm at
--12 dBm per tone, 0.43 dB below the model, and its products already grow with
-a slope of 3.28 at -12 to -4 dBm (+14.41 dBm from lines of slope 1 and 3
-through all three levels).
+0.03 dB at every corner. The full two-tone run on transistors reads lower:
++12.88 dBm at -12 dBm per tone at tt (model +15.40 dBm) and +11.43 dBm at
+slow_hot (model +12.62 dBm). Its products grow with a slope of 2.7 from -12
+to -8 dBm at tt, so a mechanism that the model's cubic of the rings does not
+hold adds at low levels. The transistors meet the +8 dBm of the iip3 row and
+not the +12 dBm stretch at slow_hot.
 
 Pending rows
 ------------
@@ -349,16 +352,16 @@ notes record the attempts at each.
      - worst figure
    * - iq_gain_imbalance_low_power_slow_hot
      - +-0.5 dB, 3 sigma
-     - -0.64 dB
+     - -0.65 dB
    * - collector_swing_low_power
      - 0.35 to 0.42 V
-     - 0.302 V, slow_hot
+     - 0.303 V, slow_hot
 
 The low-power gain row at slow_hot misses through its nominal offset
 (-0.41 dB): the one-stage polyphase splits the buffer inputs by about 1.6 dB
 at the passive corners, and 0 dBm of LO does not limit it away. The locked
 low-power gain row meets on the ten sign-off seeds (-0.47 dB at fast_hot) but
-reads -0.53 dB over 100 samples (design notes, attempt 9). The low-power
+reads -0.535 dB over 100 samples (design notes, I/Q balance budget). The low-power
 collector swing misses because one fixed tail cannot hold the window in both
 ranges over the rppd corners (design notes, Bias).
 
@@ -366,10 +369,10 @@ Plots
 -----
 
 The plots are drawn by `make plots` (scripts/plots.py). The sweeps ran with
-`make sweep-lo-power` and `make sweep-lo-frequency` at tt on the working tree
-of commit e0bdeb3. The mismatch plot and the IF waveforms come from the run
-named above, and the two-tone plot from the run of commit d62cc5d in the
-design notes (Two-tone run), which was not redrawn on this circuit.
+`make sweep-lo-power` and `make sweep-lo-frequency` at tt, and the two-tone
+plot with `make two_tone`, on commit be514e9, whose circuit and decks are
+those of commit a5de456. The mismatch plot and the IF waveforms come from the
+run named above.
 
 .. image:: plots/cg_lo_power.png
 

@@ -24,9 +24,9 @@ extracted from its layout and nominal devices.
      - 4.463, 4.463
      - 4.398, 4.406
      - 4.319, 4.318
-     - 4.362, 4.367
-     - 4.329, 4.329
-     - 4.657, 4.688
+     - 4.362, 4.368
+     - 4.329, 4.330
+     - 4.654, 4.684
      - 4.629, 4.637
    * - lowest tail Vds with the LO on (V)
      - 0.334
@@ -39,65 +39,63 @@ extracted from its layout and nominal devices.
      - 0.484
    * - collector amplitude a_v (V)
      - 0.396
-     - 0.342
+     - 0.344
      - 0.404
-     - 0.342
-     - 0.366
-     - 0.302
-     - 0.397
+     - 0.344
+     - 0.365
+     - 0.303
+     - 0.396
      - 0.338
    * - main gate amplitude a_g_v (V)
-     - 0.335
-     - 0.290
+     - 0.334
+     - 0.291
      - 0.339
-     - 0.284
+     - 0.285
      - 0.305
-     - 0.250
+     - 0.251
      - 0.328
      - 0.280
    * - buffer input vb, weaker / stronger (V)
-     - 0.190 / 0.193
+     - 0.190 / 0.192
      - 0.091 / 0.092
-     - 0.164 / 0.199
+     - 0.164 / 0.198
      - 0.078 / 0.095
      - 0.180 / 0.217
      - 0.086 / 0.104
-     - 0.185 / 0.223
+     - 0.185 / 0.222
      - 0.089 / 0.107
    * - peak forward Vbc (V)
      - 0.549
-     - 0.384
+     - 0.386
      - 0.638
-     - 0.398
+     - 0.399
      - 0.572
-     - 0.368
-     - 0.592
-     - 0.417
+     - 0.370
+     - 0.593
+     - 0.418
    * - highest Vce (V)
      - 1.238
-     - 1.202
+     - 1.203
      - 1.403
-     - 1.270
+     - 1.271
      - 1.228
-     - 1.156
+     - 1.157
      - 1.153
-     - 1.138
+     - 1.139
    * - phase error at the gates (deg)
-     - -0.10
-     - -0.15
-     - -0.03
-     - -0.12
-     - +0.15
-     - -0.27
-     - +0.27
-     - -0.36
+     - -0.09
+     - -0.11
+     - -0.01
+     - -0.06
+     - +0.16
+     - -0.24
+     - +0.29
+     - -0.34
 
 The figures come from the nominal quadrature runs (24 GHz) of the whole
-run of every spec row of commit e0bdeb3, at each corner's own supply and
-temperature. That run is the clean run of a `signoff run signoff/mixer.toml
---only faults` on the working tree of the commit (build/signoff/mixer/faults/
-clean-spec), which simulates every row of the specification with the decks
-and seeds of the sign-off; it is called the whole run of commit e0bdeb3
+`signoff run signoff/mixer.toml` of commit a5de456, at each corner's own
+supply and temperature, run on the working tree with the files of that
+commit before it was made; it is called the whole run of commit a5de456
 below.
 
 The peak forward Vbc of the conducting device reaches 0.55 to 0.64 V in high
@@ -662,272 +660,221 @@ Two-tone run
 `make two_tone` runs the full two-tone bench (benches/two_tone.sp, the
 extracted core, tt, high linearity, the tones of the model, reltol 1e-5) at
 -12, -8 and -4 dBm per tone, one level a run, and sets the result beside the
-model's at tt. The transistor runs were made on commit 24552e7 of
-2026-12-23, whose circuit and two-tone deck are those of this commit, and took
-360 to 376 s each. The model's figures come from the model bench at tt on commit
-d62cc5d.
+model's at tt. The runs below were made on commit be514e9, whose circuit and
+decks are those of commit a5de456, and took 380 to 384 s each; the slow_hot
+runs (`signoff sim design/two_tone.toml two_tone --corner slow_hot --samples
+0 --at rf_dbm=P`) took 359 and 364 s. The intercept is that of the weaker of
+the I and Q channels; the levels are those of the I channel.
 
 .. list-table::
    :header-rows: 1
 
-   * - RF per tone
+   * - corner, RF per tone
      - fundamental (dBV)
      - third-order product (dBV)
      - intercept at that level
-   * - -12 dBm
-     - -27.94
-     - -81.99
-     - +15.03 dBm
-   * - -8 dBm
-     - -24.02
-     - -68.91
-     - +14.45 dBm
-   * - -4 dBm
-     - -20.27
-     - -55.76
-     - +13.74 dBm
+   * - tt, -12 dBm
+     - -27.88
+     - -78.06
+     - +12.88 dBm
+   * - tt, -8 dBm
+     - -23.96
+     - -67.36
+     - +13.66 dBm
+   * - tt, -4 dBm
+     - -20.21
+     - -55.17
+     - +13.48 dBm
+   * - slow_hot, -12 dBm
+     - -27.30
+     - -74.22
+     - +11.43 dBm
+   * - slow_hot, -8 dBm
+     - -23.44
+     - -62.80
+     - +11.68 dBm
 
-The products grow with a slope of 3.28 over the three levels, so a fifth-order
-term already adds at -4 dBm, and the intercept from lines of slope 1 and 3
-through all three levels is +14.41 dBm. The model gives +15.46 dBm from -22
-and -16 dBm, where its slope is 3.11. The transistors' intercept at the lowest
-level, +15.03 dBm, is 0.43 dB below the model's, and both lie above the
-+12 dBm stretch.
+The model gives +15.40 dBm at tt (slope 3.10 from -22 and -16 dBm) and
++12.62 dBm at slow_hot. At tt the products grow with a slope of 2.7 from -12
+to -8 dBm and 3.0 from -8 to -4 dBm, and lines of slope 1 and 3 through all
+three levels give +13.34 dBm. The -12 dBm run repeated with the trapezoidal
+rule at a 1 ps cap, and at reltol 1e-4 with a 0.5 ps cap, read the product
+within 0.02 dB (-78.06 and -78.08 dBV), so the low slope is the circuit's,
+not the integration's. On the ten-device circuit (commit 24552e7) the same
+runs read +15.03, +14.45 and +13.74 dBm with a slope of 3.28, 0.43 dB under
+the model at -12 dBm. On this circuit the transistors read 2.5 dB under the
+model at tt and 1.2 dB under it at slow_hot at -12 dBm: they meet the +8 dBm
+of the iip3 row with 3.4 dB to spare and miss the +12 dBm stretch at
+slow_hot, which the model meets. What adds the product at low levels was not
+run down (Open items).
 
 .. image:: plots/two_tone.png
 
 Run time
 --------
 
-The CPU time is ngspice's own analysis time of each run (analysis_cpu_s). The
-table gives its mean over the runs of `signoff sim signoff/mixer.toml BENCH
---corner tt,slow_cold --samples 2 -j 2 --out build/after/BENCH` at commit
-18a0d93 (rangeswitch with `--samples 0`), made on the 8-core machine while
-other simulations shared it, and the total that it gives for the runs of the
-whole `.ci/run`. The same commands on commit 3038868 give the mean before.
-The model and stability benches were not rerun, and their line is from the
-whole CI run of commit d62cc5d.
+The whole `.ci/run` is held to 180 min of user CPU time, so that it passes
+CI's 120 min cut on a machine with 2 cores. The CPU time of a bench below is
+ngspice's own analysis time (Total analysis time of each run log), summed
+over the runs of the whole `signoff run signoff/mixer.toml` of commit a5de456
+(made on its working tree with the same files before the commit), against
+the CI run of commit f0f9b88 before it.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
-     - runs in CI
-     - run length (ns)
-     - runs here
-     - mean CPU time before (s)
-     - mean CPU time (s)
-     - longest (s)
-     - CI total (min)
+     - runs
+     - run length
+     - integration and step cap
+     - analysis CPU (min)
+     - before, gear (min)
    * - quadrature
      - 392
-     - 1.2 (2.0 before)
-     - 68
-     - 8.94
-     - 5.46
-     - 7.4
-     - 35.7
+     - 1.2 ns
+     - trapezoidal, 1.3 ps
+     - 26.8
+     - 44.4
    * - conversion
      - 88
-     - 4.87 (5.17 before)
-     - 12
-     - 20.9
-     - 19.9
-     - 22.9
-     - 29.1
-   * - rangeswitch
-     - 8
-     - 45.5
-     - 4
-     - 181
-     - 171
-     - 206
+     - 4.87 ns
+     - trapezoidal, 1.3 ps
      - 22.8
+     - 41.2
    * - powerup
      - 8
-     - 45 (30 before)
+     - 36 ns
+     - trapezoidal, 1.5 ps
+     - 14.7
+     - 33.2
+   * - rangeswitch
      - 8
-     - 127
-     - 193
-     - 218
-     - 25.7
+     - 45.5 ns
+     - trapezoidal, 1.5 ps
+     - 15.3
+     - 27.4
    * - step
      - 4
-     - 25.5
-     - 6
-     - 112
-     - 112
-     - 116
-     - 7.5
-   * - model
-     - 4
+     - 25.5 ns
+     - trapezoidal, 1.5 ps
+     - 5.3
+     - 10.9
+   * - model (block runs)
+     - 136
      -
-     -
-     -
-     - 103
-     - 106
-     - 6.9
+     - trapezoidal, 1.3 ps (gates and sweep decks)
+     - 5.6
+     - 8.3
+   * - turnon
+     - 8
+     - 1.5 us, LO off
+     - gear, 0.5 ns
+     - 1.4
+     - 1.3
    * - stability
      - 8
+     - ac
      -
-     -
-     -
-     - 1.0
-     - 3.8
-     - 0.1
+     - under 0.1
+     - under 0.1
 
-The whole run of commit 4bd3af0 took 30 min 47 s of wall time and 203 min of
-user CPU time on 8 cores, over the 180 min that the project allows itself.
-Its ngspice analysis time, summed from the run logs, was 43.7 min for the
-quadrature bench (392 runs), 37.8 min for conversion (89), 32.4 min for
-powerup (8), 29.0 min for rangeswitch (8), 9.1 min for step (4), 1.1 min for
-turnon (8) and under 0.1 min for stability (8), every bench 22 to 27 % over
-the table above. The same nominal quadrature run (slow_cold, high linearity,
-+6 dBm, 0 C, 1.08 V), run alone on an idle machine, took 5.99 s on commit
-3cb2626 and 6.56 s on this circuit, so about 10 % comes from the circuit of
-attempt 6 and the rest from the host. No bench was shortened to take it
-back; that stays open.
+That whole run took 17 min 2 s of wall time and 119.5 min of user CPU time on
+8 cores, the fault runs included, against 196 min for the whole run of
+commit e0bdeb3. The last whole CI runs before it took 203 min (commit
+4bd3af0), 215 min (f0f9b88) and 208 min (1615bfa).
 
-A whole `signoff run signoff/mixer.toml` of commit e0bdeb3 (attempt 9, the
-powerup runs at 36 ns), made on the working tree while the datasheet sweeps
-ran beside it on two more cores, took 30 min 36 s of wall time and 196 min of
-user CPU time for the mixer alone. Its ngspice analysis time, summed from
-the run logs, was 52.6 min for the quadrature bench (392 runs), 40.2 min for
-conversion (88), 33.0 min for powerup (8), 26.5 min for rangeswitch (8),
-9.1 min for step (4) and 1.2 min for turnon (8). Paired runs of the same
-nominal quadrature deck (slow_cold, high linearity, +6 dBm, 0 C, 1.08 V) of
-attempt 6 and of attempt 9 on this machine gave 7.2 and 9.5 s, 6.9 and
-7.6 s, 10.1 and 6.2 s, 6.9 and 7.4 s, and 6.6 and 6.1 s of analysis time,
-with 6461 and 6385 Newton iterations, so a single run's time moves by 20 to
-40 % with the load of the host, and no difference between the two circuits
-shows above that. The whole run stays over the
-180 min.
+Integration
+~~~~~~~~~~~
 
-The whole `.ci/run` of commit f0f9b88 on a clean clone with an empty HOME
-ended with exit 0: core SIGNOFF PASS, mixer SIGNOFF OPEN with 35 of 37 spec
-items met and every miss in signoff/pending, both circuit faults caught (the
-halved shunts by iip3, +6.45 dBm at slow_hot), 111 tests passed, in 31 min
-36 s of wall time and 215 min of user CPU time on 8 cores. Its ngspice
-analysis time, summed from the run logs, was 44.4 min for quadrature (392
-runs), 41.2 min for conversion (88), 33.2 min for powerup (8), 27.4 min for
-rangeswitch (8), 10.9 min for step (4) and 1.3 min for turnon (8). The
-powerup runs, at 36 ns, took as long in all as the 45 ns runs of commit
-4bd3af0 (32.4 min); why the five-device circuit's power-up costs more per
-nanosecond was not run down. Every row value of this run equals that of the
-whole run of commit e0bdeb3 that the README quotes (the two values.csv files
-compared line by line).
-
-The whole run of commit d62cc5d took 28 min 51 s of wall time and 199 min of
-user CPU time, the sign-off of the core and both fault runs (278 s for the
-mixer's, which reruns the model bench at four corners) included. At the run
-counts of the table the quadrature and conversion windows take 24.2 min from
-it and the longer powerup run adds 8.9 min, so the whole run is expected
-near 184 min. It was not rerun here.
-
-Every testbench that drives the LO was held back by the simulator's error
-control, not by its maximum step: at +6 dBm LO the step settled near 0.55 ps
-and about half of the steps were rejected after a whole Newton solve. The
-decks now cap the step just under the size that the error control settles at
-for their LO drive (0.65 to 0.75 ps at +6 dBm, 0.9 to 1.1 ps at 0 dBm) and set
-trtol to 10, or to 14 in the rangeswitch, powerup and step benches, whose
-peak voltages and settling times hardly move with it. In the runs of the
-table every bench runs at its cap, with 0 to 8 % of the steps rejected, and
-about 82 % of the analysis time is spent loading the matrix, at 3.4 to 3.7
-Newton iterations a step. Matrix factoring and solving take 14 %. Three more
-changes were tried on copies of the nominal quadrature runs at tt and
-slow_cold and left out. KLU in place of Sparse 1.3 changed their time by -8
-to +2 % and their iteration counts. reltol 1e-3 took the iterations down by 9
-to 11 % only. A cap of 1.1 ps at 0 dBm saved 8 to 9 % of the low-power runs
-but moved the phase error by 0.031 degrees at slow_cold.
-
-The saving comes from the lengths. The quadrature window now holds 12 LO
-periods and both windows start 0.7 ns after the LO, past the 0.67 ns that
-the tails took to settle. Against commit 3038868, on the same runs as the
-table, the largest changes were:
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - largest change
-     - run
-   * - quadrature phase_error_deg
-     - 0.0033 deg
-     - slow_cold, 23.5 GHz, sample 1
-   * - quadrature vce_max_v and vbc_max_v
-     - under 0.01 mV
-     - every run
-   * - quadrature a_v
-     - 0.38 mV
-     - slow_cold, 23.5 GHz, sample 2
-   * - quadrature tail_ma
-     - 0.0043 mA
-     - slow_cold, 23.5 GHz, sample 2
-   * - quadrature tail_drift_pct
-     - 0.069 (largest value 0.135 %)
-     - slow_cold, high linearity at 0 dBm LO, 1.08 V, 0 C
-   * - quadrature lo_rf_isolation_db
-     - 0.042 dB
-     - tt, 23.5 GHz, sample 1
-   * - conversion cg_db
-     - 0.0008 dB
-     - tt, sample 2
-   * - conversion gain_imbalance_db
-     - 0.0016 dB
-     - tt, sample 1
-   * - conversion if_phase_error_deg
-     - 0.0066 deg
-     - slow_cold
-   * - powerup vce_max_v
-     - 16.9 mV higher, read nearer its peak (see below)
-     - slow_cold, sample 2
-   * - rangeswitch gate_settle_ns and vce_max_v
-     - none (new tail probes only)
-     - every run
-
-The highest Vce of the powerup bench is not a peak of the ramp, which stays
-under 0.99 V in the first 7 ns. It falls after the bias has settled with the
-LO on, 53 to 64 ns after the ramp starts, in the 80 ns runs of `signoff sim
-signoff/mixer.toml powerup --corner slow_cold,tt --samples 0 --at
-tstop=80e-9` at commit 18a0d93, LO at +6 dBm in both ranges:
+Every bench that drives the LO runs at a capped step, since about 82 % of the
+analysis time goes into loading the matrix, 3.4 to 4 Newton iterations a step,
+and the time is set by the number of steps. The decks used gear integration
+with the cap just under the step that truncation-error control settled at
+(0.65 to 1.1 ps). Gear damps a resonance at these steps: the LO tanks lost
+swing, and gear at 1.5 ps read the Vce peaks 6 to 9 mV below gear at 0.75 ps.
+The trapezoidal rule does not damp, and at the capped step it read the phase,
+gain and Vce figures closer to a reference run at 0.2 or 0.25 ps with reltol
+1e-5 than gear did, and the collector amplitude about as close, at 0.5 to 0.7
+times the Newton iterations. The step stays at the cap, so reltol acts only on
+the Newton solve: reltol 1e-4 instead of 1e-3 moved the conversion gain by
+0.005 dB and the phase error by 0.023 degrees at 1.3 times the iterations.
+The runs, on copies of the run folders of the CI run of commit
+1615bfa, nominal devices:
 
 .. list-table::
    :header-rows: 1
 
    * - run
-     - peak (V)
-     - at (ns)
-     - read by 30 ns (mV below)
-     - read by 45 ns (mV below)
-   * - slow_cold, low-power range
-     - 1.2166
-     - 63.5
-     - 15.2
-     - 0.4
-   * - slow_cold, high-linearity range
-     - 1.2303
-     - 60.1
-     - 13.5
-     - 0.3
-   * - tt, low-power range
-     - 1.1708
-     - 55.5
-     - 6.4
-     - 0.1
-   * - tt, high-linearity range
-     - 1.1810
-     - 52.8
-     - 5.5
-     - 0.1
+     - figure
+     - reference, 0.2 to 0.25 ps
+     - gear at the old cap
+     - trapezoidal at the new cap
+     - Newton iterations, gear / trapezoidal
+   * - quadrature, slow_cold, high linearity
+     - phase_error_deg; vce_max_v; a_v
+     - -0.0002; 1.4046; 0.4065
+     - -0.0291; 1.4030; 0.4041
+     - -0.0108; 1.4034; 0.4037
+     - 6385 / 3481
+   * - quadrature, slow_cold, low power
+     - phase_error_deg; vce_max_v; a_v
+     - -0.0422; 1.2717; 0.3454
+     - -0.1159; 1.2696; 0.3423
+     - -0.0619; 1.2705; 0.3437
+     - 4438 / 3106
+   * - conversion, slow_cold, high linearity
+     - cg_db; gain_imbalance_db; if_phase_error_deg
+     - -6.387; 0.0271; 0.300
+     - -6.414; 0.0251; 0.217
+     - -6.381; 0.0272; 0.271
+     - 23265 / 14005
+   * - conversion, slow_hot, low power
+     - cg_db; gain_imbalance_db; if_phase_error_deg
+     - -6.510; -0.4197; -0.431
+     - -6.590; -0.4118; -0.387
+     - -6.513; -0.4148; -0.390
+     - 17813 / 12020
+   * - rangeswitch, slow_cold, from high linearity
+     - vce_max_v; slowest gate settling (ns)
+     - (1.4046 in the quadrature reference)
+     - 1.4023; 18.138
+     - 1.4037; 18.138
+     - 215176 / 120132
+   * - powerup, slow_cold, high linearity
+     - vce_max_v
+     -
+     - 1.2650
+     - 1.2652
+     - 180484 / 90931
+   * - step, slow_cold
+     - settling_ns
+     -
+     - 12.42
+     - 12.25
+     - 121451 / 67060
 
-The run is therefore 45 ns long.
+The quadrature a_v reads 0.7 % low at 1.3 ps against the reference, about as
+gear did; the step settling time moves by 0.17 ns (four LO periods). A
+trapezoidal cap of 1.0 ps read the phase error within 0.007 degrees at 1.2
+times the iterations of 1.3 ps, and 1.6 ps read Vce 3.6 mV low. Two changes
+tried earlier with gear were left out: KLU in place of Sparse 1.3 (-8 to +2 %
+of the time) and reltol 1e-3 with the gear caps (9 to 11 % fewer iterations).
+Paired runs of one deck move by 20 to 40 % with the load of this machine, so
+the tables count iterations beside the times.
 
-The rangeswitch and step runs keep their lengths. After hl rises, vgm and
-vgx are still rising by about 1 mV per ns 20 ns later, and their settling
-time is read against the mean of the last 2 ns of the half, so a shorter
-half reads an earlier time. The step bench at 22 ns after the step still
-passes its end-of-run check at slow_cold (drift at 0.68 of its bound), but
-its settling time moves by 0.17 ns for 0.6 min of CPU time. Each long bench
+Lengths
+~~~~~~~
+
+The quadrature window holds 12 LO periods and the conversion window one IF
+period, and both start 0.7 ns after the LO, past the 0.67 ns that the tails
+take to settle. The highest Vce of the powerup bench is not a peak of the
+ramp, which stays under 0.99 V in its first 7 ns: it comes as the bias
+settles with the LO on. With the 200 uA tail reference, 45 ns runs at every
+corner and range read their peak within 0.5 mV by 36 ns, where the run ends.
+The rangeswitch run gives each range 22 ns: after hl rises, vgm and vgx still
+rise by about 1 mV a nanosecond 20 ns later, and their settling time is read
+against the mean of the last 2 ns of the half, so a shorter half would read
+an earlier time. The step bench ends 24 ns after the step. Each long bench
 judges an event with the LO running (the range change, the power-up and the
 ibias step), so none of them can run a part without the LO.
 
@@ -1227,7 +1174,7 @@ The I/Q balance rows hold the LO quadrature error at the switch gates
 (phase_error_deg of the quadrature bench) and the I over Q conversion gain
 (gain_imbalance_db of the conversion bench) over the mismatch samples. The
 budget splits the spread of both figures into the kit's own mismatch draws,
-instance by instance, so that the design change can be aimed at the term that
+instance by instance, so that a design change can be aimed at the term that
 rules each row.
 
 The bench budget of design/budget.toml (design/budget.py) builds the
@@ -1241,545 +1188,200 @@ quadrature to the predicted sigma of the mechanism, and the mechanisms add in
 quadrature to the total. The conversion runs put the RF at 1.01 times the LO,
 so that their window holds 100 LO and 101 RF periods as it does at 24 GHz.
 
-.. list-table:: Mechanisms, one sigma of each draw and the representative instance
-   :header-rows: 1
-
-   * - mechanism
-     - devices
-     - draw, one sigma
-     - representative
-   * - buffer_hbt
-     - pair npn13G2 of the LO buffers, Nx=1, ten a side
-     - emitter area 10 % (Nx = 1.1 and 0.9)
-     - xqp1 of each buffer
-   * - buffer_tail_l, buffer_tail_vth
-     - buffer tail sg13_lv_nmos, 160 um / 0.13 um
-     - l 2 nm, delvto 0.86 mV
-     - the tail of each buffer
-   * - tank_shunt
-     - tank shunt rppd, 2 um by 1.21 um
-     - body resistance 1.21 %
-     - xrp of each buffer
-   * - replica_nmos_l, replica_nmos_vth
-     - replica sg13_lv_nmos of bias_gen, 16 um / 0.13 um
-     - l 2 nm, delvto 2.70 mV
-     - xnrepi, xnrepq
-   * - replica_hbt
-     - replica npn13G2, Nx=7
-     - emitter area 10 % (Nx = 7.7 and 6.3)
-     - xqrepi, xqrepq
-   * - shift_hbt
-     - level-shift npn13G2, Nx=1
-     - emitter area 10 %
-     - xqshifti, xqshiftq
-   * - tail_source_l
-     - tail-source sg13_lv_pmos, 144 um / 0.25 um
-     - l 2 nm
-     - xptaili, xptailq
-   * - switch_l, switch_w, switch_vth
-     - extracted switch fingers, 2 um / 0.13 um
-     - l 2 nm, w 4 nm, delvto 7.65 mV
-     - one finger of a main switch of each ring
-   * - coupling_cap
-     - gate coupling cap_cmim, 10 um square
-     - capacitance 0.10 %
-     - one main-gate capacitor of each ring
-   * - gate_rppd
-     - gate rppd, 0.5 um by 20 um
-     - body resistance 0.65 %
-     - one main-gate resistor of each ring
-   * - polyphase_rppd
-     - polyphase rppd, 10 um by 0.885 um
-     - body resistance 0.63 %
-     - the p element of the CR branch (I) and of the RC branch (Q)
-   * - polyphase_cap
-     - polyphase cap_cmim, 12.1 um square
-     - capacitance 0.083 %
-     - the p element of the CR branch (I) and of the RC branch (Q)
-
 The steps follow the kit's mismatch sections. The npn13G2 draw multiplies the
-area of its VBIC element by agauss(1, 0.1) whatever Nx. Nx = 1.1 scales is,
-cjc and cbco linearly, cje and cbeo as Nx^0.975, cjcp as Nx^0.8 and the base
-resistances as Nx^-0.95, and it also moves the substrate network outside the
-element, so it comes close to the draw without equalling it. The tables use
-Nx. With the area of the element itself (BUDGET_HBT=area, set by alter, commit
-2bac1c0) the
-pair HBT reads -0.177 and 0.185 degrees an instance at fast_hot in low power
-against -0.169 and 0.177 degrees with Nx, so Nx reads that term 5 % low (1.146
-against 1.093 degrees). The MOS draws are absolute per instance (2 nm on l, 4
-nm on w, shared by all fingers of one instance) plus delvto = agauss(0, 3.9 mV
-um / sqrt(W L)) over the whole width. Nx, l and w are changed in a renamed
-copy of the block that only the changed placement uses, and delvto is set by
-alter before the run, because the nominal models fix it at zero. An rppd takes
-the sheet, width and length draws of its r3_cmc model (1.5 % um, 0.01 um^1.5
-and 0.01 um^1.5) in quadrature as one step of its body length, and a cap_cmim
-takes 1 % um / sqrt(W L) as a step of its length, which moves its perimeter
-part (about 1 % of it) slightly less.
+area of its VBIC element by agauss(1, 0.1) whatever Nx; the budget moves Nx to
+1.1 and 0.9, which scales is, cjc and cbco linearly, cje and cbeo as
+Nx^0.975, cjcp as Nx^0.8 and the base resistances as Nx^-0.95. On the
+ten-device circuit the element's own area (BUDGET_HBT=area) read the pair
+term 5 % higher than Nx. The MOS draws are absolute per instance (2 nm on l,
+4 nm on w, shared by all fingers of one instance) plus delvto = agauss(0,
+3.9 mV um / sqrt(W L)) over the whole width. An rppd takes the sheet, width
+and length draws of its r3_cmc model in quadrature as one step of its body
+length, and a cap_cmim takes 1 % um / sqrt(W L) as a step of its length. The
+pair HBTs, tank shunts and polyphase elements are grouped by side, the switch
+fingers by ring. In low power the extra switches are off and their draws are
+left out; in high linearity they count with the main ones.
 
-One representative stands for every instance that symmetry gives the same
-magnitude. The ten pair devices of one side are in parallel, and the fingers
-of the main switches of one ring see the same drive. In high linearity vgx
-sits on the same tap as vgm, so the extra fingers, gate capacitors and gate
-resistors count with the main ones. In low power the extra switches are off,
-and their draws were left out. The full runs below take the p side of each
-buffer and of the polyphase filter for both sides. The budget now groups these
-elements by side as well (commit f53427b), and its n-side runs of the pair
-HBTs are given after the tables.
+The tables below are `make budget` on the committed circuit (five Nx=1 pair
+devices a side, 120 um by 0.26 um tails behind the 60 pH tail filter, 177 ohm
+shunts, replicas of 24 um by 0.26 um with Nx=14 HBTs, Nx=4 level shifts,
+204 um by 0.18 um tail sources), commit a5de456 and its decks, at 23.5 GHz
+(`signoff sim design/budget.toml budget --corner C --samples 0 --at
+flo=23.5e9 --at hl=H --at lo_dbm=P`, with slow_hot in low power added by
+hand). They keep the mechanisms that reach 0.04 degrees or 0.02 dB at some
+point; the line "others" is the rest in quadrature (tail length and
+threshold, replica length, tail sources, switch width and threshold, gate
+rppd and coupling capacitors, polyphase capacitors), and each run's
+budget.txt gives every mechanism with its per-instance effects.
 
-The tables come from `signoff sim design/budget.toml budget --corner C
---samples 0 --at flo=23.5e9 --at hl=H --at lo_dbm=P -j 2` on commits 3cbefee
-(fast_hot), 2bac1c0 (slow_cold) and edb6714 (tt), which differ only in options
-that these runs leave unset. The nominal figures equal those of the sign-off
-decks at the same points. Per-instance effects are for one I and one Q
-representative, and sigma is over every instance counted.
-
-.. list-table:: iq_phase_imbalance_high_linearity: phase_error_deg (degrees), +6 dBm LO, 23.5 GHz
+.. list-table:: Phase sigma (degrees) by mechanism, 23.5 GHz
    :header-rows: 1
 
    * - mechanism
-     - count, I + Q
-     - slow_cold, one instance, I / Q
-     - slow_cold, sigma
+     - tt, HL
+     - slow_cold, HL
+     - fast_hot, HL
+     - tt, LP
+     - slow_cold, LP
+     - fast_hot, LP
+     - slow_hot, LP
    * - buffer_hbt
-     - 20 + 20
-     - -0.180 / 0.179
-     - 1.134
-   * - buffer_tail_l
-     - 1 + 1
-     - -0.056 / 0.096
-     - 0.111
-   * - buffer_tail_vth
-     - 1 + 1
-     - 0.032 / -0.049
-     - 0.059
-   * - tank_shunt
-     - 2 + 2
-     - -0.052 / 0.056
-     - 0.108
-   * - replica_nmos_l
-     - 1 + 1
-     - 0.071 / -0.107
+     - 0.769
+     - 0.776
+     - 0.726
+     - 0.829
+     - 0.870
+     - 0.777
+     - 0.892
+   * - polyphase_rppd
+     - 0.130
+     - 0.126
+     - 0.130
+     - 0.130
+     - 0.122
+     - 0.132
      - 0.129
+   * - switch_l
+     - 0.105
+     - 0.110
+     - 0.099
+     - 0.056
+     - 0.058
+     - 0.052
+     - 0.047
+   * - tank_shunt
+     - 0.085
+     - 0.094
+     - 0.076
+     - 0.057
+     - 0.064
+     - 0.047
+     - 0.053
    * - replica_nmos_vth
-     - 1 + 1
-     - -0.099 / 0.153
-     - 0.182
+     - 0.028
+     - 0.051
+     - 0.026
+     - 0.079
+     - 0.062
+     - 0.071
+     - 0.063
    * - replica_hbt
-     - 1 + 1
-     - 0.026 / -0.038
+     - 0.011
+     - 0.057
+     - 0.008
+     - 0.017
+     - 0.067
+     - 0.010
      - 0.046
    * - shift_hbt
-     - 1 + 1
-     - -0.014 / 0.027
-     - 0.030
-   * - tail_source_l
-     - 1 + 1
-     - 0.007 / -0.011
-     - 0.013
-   * - switch_l
-     - 64 + 64
-     - -0.009 / 0.009
-     - 0.101
-   * - switch_w
-     - 64 + 64
-     - -0.002 / 0.002
-     - 0.018
-   * - switch_vth
-     - 64 + 64
-     - 0.003 / -0.003
-     - 0.036
-   * - coupling_cap
-     - 8 + 8
-     - -0.001 / 0.001
-     - 0.005
-   * - gate_rppd
-     - 8 + 8
-     - -0.003 / 0.003
-     - 0.012
-   * - polyphase_rppd
-     - 2 + 2
-     - -0.055 / 0.072
-     - 0.128
-   * - polyphase_cap
-     - 2 + 2
-     - -0.006 / 0.009
-     - 0.015
-   * - total
-     -
-     -
-     - 1.181
-   * - nominal
-     -
-     -
-     - 0.824
-
-.. list-table:: iq_phase_imbalance_low_power: phase_error_deg (degrees), 0 dBm LO, 23.5 GHz
-   :header-rows: 1
-
-   * - mechanism
-     - count, I + Q
-     - tt, one instance, I / Q
-     - tt, sigma
-     - fast_hot, one instance, I / Q
-     - fast_hot, sigma
-   * - buffer_hbt
-     - 20 + 20
-     - -0.173 / 0.180
-     - 1.117
-     - -0.169 / 0.177
-     - 1.093
-   * - buffer_tail_l
-     - 1 + 1
-     - -0.193 / 0.192
-     - 0.272
-     - -0.177 / 0.174
-     - 0.248
-   * - buffer_tail_vth
-     - 1 + 1
-     - 0.083 / -0.083
-     - 0.117
-     - 0.082 / -0.082
-     - 0.115
-   * - tank_shunt
-     - 2 + 2
-     - -0.039 / 0.043
-     - 0.082
-     - -0.033 / 0.036
-     - 0.070
-   * - replica_nmos_l
-     - 1 + 1
-     - 0.200 / -0.200
-     - 0.283
-     - 0.181 / -0.180
-     - 0.255
-   * - replica_nmos_vth
-     - 1 + 1
-     - -0.260 / 0.260
-     - 0.367
-     - -0.250 / 0.249
-     - 0.353
-   * - replica_hbt
-     - 1 + 1
-     - 0.026 / -0.026
-     - 0.037
-     - 0.020 / -0.021
-     - 0.029
-   * - shift_hbt
-     - 1 + 1
-     - -0.018 / 0.018
-     - 0.026
-     - -0.010 / 0.008
-     - 0.013
-   * - tail_source_l
-     - 1 + 1
-     - 0.030 / -0.030
-     - 0.042
-     - 0.040 / -0.039
-     - 0.056
-   * - switch_l
-     - 32 + 32
-     - -0.007 / 0.006
+     - 0.006
      - 0.051
-     - -0.006 / 0.006
-     - 0.050
-   * - switch_w
-     - 32 + 32
-     - -0.002 / 0.002
+     - 0.003
      - 0.012
-     - -0.002 / 0.001
-     - 0.012
-   * - switch_vth
-     - 32 + 32
-     - 0.003 / -0.003
-     - 0.025
-     - 0.003 / -0.003
-     - 0.024
-   * - coupling_cap
-     - 4 + 4
-     - -0.001 / 0.001
+     - 0.060
      - 0.004
-     - -0.002 / 0.001
-     - 0.004
-   * - gate_rppd
-     - 4 + 4
-     - -0.003 / 0.003
-     - 0.008
-     - -0.003 / 0.002
-     - 0.008
-   * - polyphase_rppd
-     - 2 + 2
-     - -0.052 / 0.076
-     - 0.130
-     - -0.055 / 0.080
-     - 0.137
-   * - polyphase_cap
-     - 2 + 2
-     - -0.004 / 0.008
-     - 0.013
-     - -0.004 / 0.009
-     - 0.014
+     - 0.040
+   * - others
+     - 0.052
+     - 0.057
+     - 0.052
+     - 0.059
+     - 0.049
+     - 0.067
+     - 0.048
    * - total
-     -
-     -
-     - 1.257
-     -
-     - 1.221
+     - 0.793
+     - 0.806
+     - 0.751
+     - 0.849
+     - 0.890
+     - 0.797
+     - 0.909
    * - nominal
-     -
-     -
-     - -0.522
-     -
-     - -2.400
+     - -0.061
+     - 0.077
+     - 0.310
+     - -0.150
+     - 0.017
+     - -0.435
+     - -0.331
 
-.. list-table:: iq_gain_imbalance_low_power: gain_imbalance_db (dB), 0 dBm LO, LO at 23.5 GHz
+The predictions against 100 fixed-seed samples of the sign-off decks at the
+same corners (`signoff sim signoff/mixer.toml BENCH --corner C --samples 100`
+with the row's point pinned, on commit be514e9, whose circuit and decks are
+those of commit a5de456, outside CI; the first ten samples are the
+sign-off's):
+
+.. list-table:: Predicted against measured, 100 samples
    :header-rows: 1
 
-   * - mechanism
-     - count, I + Q
-     - tt, one instance, I / Q
-     - tt, sigma
-     - fast_hot, one instance, I / Q
-     - fast_hot, sigma
-   * - buffer_hbt
-     - 20 + 20
-     - -0.0024 / 0.0028
-     - 0.0168
-     - -0.0016 / 0.0015
-     - 0.0100
-   * - buffer_tail_l
-     - 1 + 1
-     - 0.0744 / -0.0735
-     - 0.1046
-     - 0.0737 / -0.0687
-     - 0.1008
-   * - buffer_tail_vth
-     - 1 + 1
-     - -0.0310 / 0.0306
-     - 0.0435
-     - -0.0329 / 0.0308
-     - 0.0451
-   * - tank_shunt
-     - 2 + 2
-     - 0.0150 / -0.0146
-     - 0.0296
-     - 0.0171 / -0.0160
-     - 0.0332
-   * - replica_nmos_l
-     - 1 + 1
-     - -0.0749 / 0.0740
-     - 0.1052
-     - -0.0726 / 0.0673
-     - 0.0990
-   * - replica_nmos_vth
-     - 1 + 1
-     - 0.0975 / -0.0964
-     - 0.1371
-     - 0.1007 / -0.0935
-     - 0.1374
-   * - replica_hbt
-     - 1 + 1
-     - -0.0084 / 0.0083
-     - 0.0118
-     - -0.0065 / 0.0056
-     - 0.0086
-   * - shift_hbt
-     - 1 + 1
-     - 0.0065 / -0.0065
-     - 0.0092
-     - 0.0031 / -0.0020
-     - 0.0037
-   * - tail_source_l
-     - 1 + 1
-     - -0.0111 / 0.0110
-     - 0.0157
-     - -0.0159 / 0.0148
-     - 0.0217
-   * - switch_l
-     - 32 + 32
-     - 0.0003 / -0.0003
-     - 0.0024
-     - 0.0004 / -0.0003
-     - 0.0029
-   * - switch_w
-     - 32 + 32
-     - 0.0001 / -0.0001
-     - 0.0010
-     - 0.0001 / -0.0001
-     - 0.0011
-   * - switch_vth
-     - 32 + 32
-     - -0.0033 / 0.0030
-     - 0.0251
-     - -0.0040 / 0.0031
-     - 0.0286
-   * - coupling_cap
-     - 4 + 4
-     - 0.0001 / -0.0001
-     - 0.0003
-     - 0.0001 / -0.0001
-     - 0.0004
-   * - gate_rppd
-     - 4 + 4
-     - 0.0001 / -0.0001
-     - 0.0002
-     - 0.0001 / -0.0001
-     - 0.0002
-   * - polyphase_rppd
-     - 2 + 2
-     - 0.0009 / 0.0022
-     - 0.0033
-     - 0.0015 / 0.0019
-     - 0.0034
-   * - polyphase_cap
-     - 2 + 2
-     - 0.0003 / 0.0002
-     - 0.0005
-     - 0.0004 / 0.0001
-     - 0.0006
-   * - total
-     -
-     -
-     - 0.2121
-     -
-     - 0.2085
-   * - nominal
-     -
-     -
-     - -0.0517
-     -
-     - -0.3163
-
-In high linearity the budget at slow_cold predicts a gain imbalance sigma of
-0.093 dB, ruled by the replica threshold (0.055 dB) and the pair HBTs (0.045
-dB). At tt in high linearity only the pair HBTs were run (-0.175 and 0.181
-degrees an instance, 1.127 degrees over the 40, nominal -0.41 degrees, commit
-3cbefee with BUDGET_ONLY). The runs at fast_hot in high linearity and at
-slow_cold in low power were not made, and `make budget` runs all six points.
-
-With the n side of each buffer as a group of its own (BUDGET_ONLY=buffer_hbt,
-commit f53427b) the pair HBTs read -0.168 (I n), -0.169 (I p), 0.166 (Q n) and
-0.177 (Q p) degrees an instance at fast_hot in low power, 1.074 degrees over
-the 40 against 1.093 degrees from the p side alone. At slow_cold in high
-linearity they read -0.178, -0.180, 0.167 and 0.179 degrees (1.112 against
-1.134 degrees), and at tt in low power -0.172, -0.174, 0.168 and 0.180 degrees
-(1.095 against 1.117 degrees). The two sides agree within 7 %, and the p side
-alone reads the term 2 % high.
-
-The predictions are set against 30 fixed-seed samples of the sign-off decks at
-the same points (`signoff sim signoff/mixer.toml quadrature --corner C
---samples 30 --at flo=23.5e9 --at hl=H --at lo_dbm=P -j 2` with the decks
-of commit 3038868, and the conversion bench with `--at frf=23.735e9` as well).
-The measured sigma is a third of the 3 sigma that signoff prints, with an
-uncertainty of about 13 % for 30 samples.
-
-.. list-table:: Predicted against measured sigma, 23.5 GHz
-   :header-rows: 1
-
-   * - point
-     - figure
-     - nominal
+   * - row, point
      - predicted sigma
-     - measured mean
      - measured sigma
-     - measured over predicted
-   * - tt, high linearity
-     - phase_error_deg
-     - -0.410
-     - 1.127 (pair HBTs only)
-     - -0.454
-     - 1.337
-     -
-   * - tt, low power
-     - phase_error_deg
-     - -0.522
-     - 1.257
-     - -0.643
-     - 1.423
-     - 1.13
-   * - tt, low power
-     - gain_imbalance_db
-     - -0.0517
-     - 0.2121
-     - 0.0037
-     - 0.1538
-     - 0.73
-   * - fast_hot, low power
-     - phase_error_deg
-     - -2.400
-     - 1.221
-     - -2.510
-     - 1.384
-     - 1.13
-   * - fast_hot, low power
-     - gain_imbalance_db
-     - -0.3163
-     - 0.2085
-     - -0.2635
-     - 0.1503
-     - 0.72
-   * - slow_cold, high linearity
-     - phase_error_deg
-     - 0.824
-     - 1.181
-     - 0.778
-     - 1.368
-     - 1.16
+     - nominal
+     - measured mean
+     - measured mean + 3 sigma, signed
+   * - high-linearity phase, slow_cold, 23.5 GHz
+     - 0.806 deg
+     - 0.775 deg
+     - +0.077 deg
+     - +0.055 deg
+     - +2.38 deg
+   * - low-power phase, fast_hot, 23.5 GHz
+     - 0.797 deg
+     - 0.777 deg
+     - -0.435 deg
+     - -0.463 deg
+     - -2.79 deg
+   * - low-power gain, fast_hot, 24 GHz
+     - 0.088 dB
+     - 0.087 dB
+     - -0.280 dB (-0.312 dB at 23.5 GHz)
+     - -0.275 dB
+     - -0.535 dB
+   * - low-power gain, slow_hot, 24 GHz
+     - 0.105 dB
+     - 0.107 dB
+     - -0.415 dB (-0.455 dB at 23.5 GHz)
+     - -0.408 dB
+     - -0.729 dB
 
+The predictions fall within 4 % of the measured sigmas, inside the 7 % that
+100 samples allow, so no mechanism is missing. The gain predictions are made
+at 23.5 GHz and the gain samples at the row's 24 GHz; the nominal of each
+frequency is given.
 
-The phase predictions with Nx read 12 to 14 % under the samples. Moving the
-pair HBTs by their element area instead (5 % more, see above) brings them to
-within 8 to 10 %, inside the uncertainty of 30 samples. The three points share
-their seeds, so they are not three independent checks, and the prediction
-stays about a tenth under the samples at each. The draws left out of the
-budget (the mobility factor of every MOS, the extra switches in low power, the
-level-shift sources, the sense resistors and the cascodes) were not run. The
-sign-off's first ten samples of the same seeds read 1.45 and 1.51 degrees, and
-twenty draws outside them gave 1.2 to 1.3 degrees (Design review, Review of
-the whole brief).
+What rules each row. The pair HBTs carry 93 to 96 % of the phase variance at
+every point, 0.73 to 0.89 degrees of sigma: one instance's area draw moves the
+phase by 0.16 to 0.20 degrees through its collector capacitances on the tank,
+and the twenty instances add in quadrature. Halving the count from ten to
+five a side (attempt 9) took this term from 1.09 to 1.13 degrees down to
+0.73 to 0.89, as the square root of the count predicts. The polyphase rppd
+(0.13 degrees), the switch lengths (0.05 to 0.11) and the tank shunts (0.05
+to 0.09) come next. The nominal offsets are -0.44 to +0.31 degrees, and the
+phase rows read +2.38 and -2.79 degrees of 3 sigma on 100 samples, under the
+3.1 degrees aimed at and the 4 degrees of the limit.
 
-The low-power gain prediction is larger than the samples by 38 % at tt and 39
-% at fast_hot, outside that uncertainty, but in the direction that rules out a
-missing mechanism. At fast_hot the quadrature runs of the same samples print
-both tail currents, and their I over Q ratio spreads by 3.7 % against the 4.8
-% that the tail-loop devices give in the budget's own quadrature runs (read
-with benches/measure.py). The gain imbalance of the samples follows that ratio
-with a correlation of 0.96, at 0.039 dB per % against 0.044 dB per % in the
-budget, and what the ratio leaves (0.043 dB) matches the budget's other terms
-(0.045 dB). These seeds draw the eight tail-loop parameters narrow. Twenty
-draws outside them gave 0.21 to 0.22 dB (Design review, Review of the whole
-brief), as the budget does.
+The low-power gain spread no longer has a ruling term: since the loop senses
+the tail drain and the tail and replica are 0.26 um long, the tail lengths
+give about 0.005 dB, and seven terms of up to 0.02 to 0.06 dB each share the
+0.08 to 0.10 dB (replica threshold, tank shunts, replica and shift HBTs at the slow
+corners, switch thresholds, tail sources and tail thresholds). What the row
+misses by is the nominal offset at the bcs corners, -0.28 dB at fast_hot and
+-0.41 dB at slow_hot at 24 GHz: the one-stage polyphase splits the buffer
+inputs by -1.64 dB at both bcs corners and +1.69 dB at slow_cold at 0 dBm
+(quadrature runs of the same whole run), and at 0 dBm the buffers pass part
+of the split on. A sigma of 0.09 to 0.11 dB leaves room for an offset of
+about 0.2 dB under the 0.5 dB limit; halving every term would still leave
+slow_hot at -0.57 dB. The two-stage filters that removed the split (attempts
+2 and 3 of the row) cost the low-power drive or added inductors to the core.
 
-The nominal offsets come from the polyphase filter at the passive corners. At
-23.5 GHz the filter's centre lies above the LO at the bcs corners, so the CR
-(I) output is the weaker, and below it at the wcs corners, so the I output is
-the stronger. The nominal phase error follows the split: -2.40 degrees at
-fast_hot and -0.52 degrees at tt in low power, +0.82 degrees at slow_cold and
--0.41 degrees at tt in high linearity. At fast_hot in low power the sign-off
-of the drawn core in the whole CI run of commit d62cc5d reads -0.98 degrees at
-the buffer inputs, which includes the drawn LO lines. The rest of the
--2.40 degrees is added between the bases and the gates, where the buffer with
-the weaker input (0.076 against 0.094 V at 24 GHz, see Operating point) limits
-less and its amplitude-dependent base load shifts its phase. The same split
-gives the nominal gain imbalance at 0 dBm, -0.32 dB at fast_hot against -0.05
-dB at tt, because the buffers do not limit fully in low power. The budget's
-runs do not separate the drawing from the split.
-
-The pair HBTs rule the phase rows at every point that was run, with 1.09 to
-1.13 degrees of sigma (Nx) out of 1.18 to 1.26 degrees, 80 to 92 % of the
-variance, so they alone give 3.3 to 3.4 degrees of 3 sigma before the offset.
-The four tail-loop terms (replica threshold and length, tail length and
-threshold) come next in low power, 0.55 degrees together at tt, and weigh less
-in high linearity (0.26 degrees at slow_cold), where the buffers limit harder.
-The polyphase rppd (0.13 degrees), the tank shunts (0.07 to 0.11 degrees) and
-the switch fingers (0.05 to 0.10 degrees for their length) follow. The
-low-power gain row is ruled by the same four tail-loop terms, 0.207 of 0.212
-dB at tt (replica threshold 0.137 dB, replica and tail length 0.105 dB each,
-tail threshold 0.044 dB), all through the I over Q tail ratio. The replica
-nMOS (16 um / 0.13 um) draws 2.7 mV of threshold and both devices draw 1.5 %
-of their length, so a replica and tail of larger W L and longer L reduce the
-gain spread, while the phase spread needs a smaller per-instance effect of the
-pair HBTs on the tank (Design review, Review of the plan for the balance work,
-Y1) or a smaller offset.
+On the ten-device circuit (commits 3cbefee, 2bac1c0 and edb6714) the same
+budget read the pair HBTs at 1.09 to 1.13 degrees and the four tail-loop
+terms (replica threshold and length, tail length and threshold, through the I
+over Q tail ratio) at 0.207 of the 0.212 dB low-power gain sigma at tt. Those
+two lines chose attempts 6 (tail and replica at 0.26 um) and 9 (five devices
+a side with the tail filter).
 
 Missed limits and attempts
 --------------------------
@@ -2190,6 +1792,20 @@ Attempt 9: attempt 8 with a faster tail reference (committed)
    and 1.490 V over the 100 samples, against 1.403 V on nominal devices and
    the 1.45 V that the row judges on nominal devices (X4).
 
+   The same circuit with the trapezoidal decks (whole run of commit a5de456,
+   Run time): +2.91 and +3.29 degrees (slow_cold, 23.5 GHz) for the locked
+   phase rows, +3.15 and -3.21 degrees for the slow_hot rows, -0.469 dB
+   (fast_hot) for the locked low-power gain row and -0.645 dB for its
+   slow_hot row, collector swing 0.303 V in low power at slow_hot, vce_max
+   1.403 V. Over 100 samples with those decks: high linearity at slow_cold,
+   mean +0.055 degrees, sigma 0.775 degrees, 3 sigma +2.38 degrees; low power
+   at fast_hot, mean -0.463, sigma 0.777, 3 sigma -2.79 degrees; low-power
+   gain at fast_hot, mean -0.275 dB, sigma 0.087 dB, 3 sigma -0.535 dB, and
+   at slow_hot, mean -0.408 dB, sigma 0.107 dB, 3 sigma -0.729 dB; vce_max
+   at slow_cold 1.456 V over the ten sign-off samples and 1.490 V over the
+   100. The budget of the committed circuit (I/Q balance budget) predicts
+   these sigmas within 4 %.
+
 Open items
 ----------
 
@@ -2202,9 +1818,18 @@ Open items
   and with the LO on the highest Vce creeps up by under 0.5 mV after 36 ns,
   where the powerup runs now end (Run time).
 - The buffer input at 0 dBm LO is 0.078 to 0.107 V with five HBTs a side
-  (nominal low-power quadrature runs of the whole run of commit e0bdeb3 at
+  (nominal low-power quadrature runs of the whole run of commit a5de456 at
   24 GHz), the weakest at slow_cold, just under the 0.08 V of the plan's
   window.
+- The full two-tone run on transistors reads the intercept under the model
+  on this circuit (Two-tone run): +12.88 dBm at -12 dBm per tone at tt
+  against the model's +15.40 dBm, and +11.43 dBm at slow_hot against the
+  model's +12.62 dBm. The iip3 row judges the model (+12.62 dBm at slow_hot
+  against 8 dBm) and is met by the transistors too, but the stretch of
+  +12 dBm is met by the model only. The model is fitted to a cubic of the
+  rings alone, and the transistors' products grow with a slope of 2.7 from
+  -12 to -8 dBm at tt, so a second mechanism adds at low levels; it was not
+  run down.
 - At the crossing ff, 1.32 V, 70 C with wcs passives the high-linearity
   collector amplitude is 0.428 V, over the 0.42 V of the window.
 - The RF balun ratio is 0.74 at tt in high linearity with the extracted RF

@@ -63,10 +63,14 @@ degrees, 0.01 dB and 2 mV of them, and gives the model's figures.
      - At -30 dBm RF the IF is 3 to 5 mV, and reltol 1e-3 moves the gain by up
        to 0.8 dB.
      - moderate
-     - RF at -20 dBm, every deck sets reltol=1e-4 and method=gear.
+     - RF at -20 dBm. The LO-driven decks now run the trapezoidal rule at a
+       capped step with reltol 1e-3 (commit a5de456): the cap, not the error
+       control, sets the step, and reltol acts only on the Newton solve.
      - one conversion run at reltol 1e-4 against 1e-5. On the first circuit,
        the conversion deck at tt repeated with reltol 1e-5 moved cg_db by
-       0.0003 dB.
+       0.0003 dB. With the trapezoidal decks, conversion runs at slow_cold and
+       slow_hot read cg_db within 0.006 dB of 0.25 ps, reltol 1e-5 runs
+       (design notes, Run time).
    * - L1
      - vbb at Vbe + 0.18 V leaves the tail no headroom at slow_cold and drives
        Vce to 1.51 to 1.77 V at 0 C and 1.32 V; power-up was not covered.
@@ -353,9 +357,11 @@ degrees, 0.01 dB and 2 mV of them, and gives the model's figures.
        with a 60 pH tail filter and a faster tail reference (attempt 9,
        committed). Both phase rows and the low-power gain row meet on the
        sign-off seeds; the low-power gain misses on 100 samples (3 sigma
-       -0.534 dB at fast_hot), from its nominal offset.
-     - phase and gain rows of the whole run named in the README; 100-sample
-       runs of attempt 9 in the design notes.
+       -0.535 dB at fast_hot), from its nominal offset. The budget of the
+       committed circuit predicts the sigmas of the 100 samples within 4 %.
+     - phase and gain rows of the whole run named in the README; `make
+       budget` and the 100-sample runs of commit be514e9 (design notes, I/Q
+       balance budget).
    * - X2
      - The halved-shunt fault patch leaves the old resistance in the comment
        of the patched line.
@@ -375,8 +381,8 @@ degrees, 0.01 dB and 2 mV of them, and gives the model's figures.
    * - X4
      - vce_max is judged on nominal devices only.
      - moderate
-     - Recorded over the ten sign-off samples at slow_cold: 1.457 V at
-       23.5 GHz on attempt 9 (1.490 V over 100 samples), above the 1.45 V
+     - Recorded over the ten sign-off samples at slow_cold: 1.456 V at
+       23.5 GHz with the trapezoidal decks (1.490 V over 100 samples), above the 1.45 V
        that the row judges on nominal devices (1.403 V). Not changed.
      - quadrature bench at slow_cold with ten and 100 samples (design notes,
        attempt 9 and Open items).
@@ -433,9 +439,14 @@ degrees, 0.01 dB and 2 mV of them, and gives the model's figures.
      - Quadrature window of 12 LO periods from 0.7 ns, conversion window from
        0.7 ns. The powerup run, lengthened to 45 ns to reach its peak, ends at
        36 ns again, since with the 200 uA tail reference every corner's
-       highest Vce is within 0.5 mV of its 45 ns value by then. Still over
-       180 CPU minutes (design notes, Run time).
-     - CPU time of the whole run (design notes, Run time).
+       highest Vce is within 0.5 mV of its 45 ns value by then. The
+       LO-driven decks run the trapezoidal rule at a 1.3 ps cap (1.5 ps in
+       the long benches) instead of gear at 0.65 to 1.1 ps, which damped the
+       LO tanks; the figures read closer to 0.2 ps reference runs at 0.5 to
+       0.7 times the Newton iterations. The mixer's whole run fell from 196
+       to 119.5 CPU minutes (commit a5de456).
+     - CPU time of each bench and of the whole CI run (design notes, Run
+       time).
    * - Z1
      - Ten pair devices a side are twice as many as needed; the HBT term grows as the square root of the count.
      - serious
@@ -464,13 +475,13 @@ degrees, 0.01 dB and 2 mV of them, and gives the model's figures.
    * - Z6
      - The whole run took 179 CPU minutes against 180.
      - moderate
-     - No bench or row added. The budget and the 30- and 100-sample runs stay outside CI.
-     - CPU time of the whole CI run named in the README.
+     - No bench or row added. The budget and the 30- and 100-sample runs stay outside CI. The step control of commit a5de456 took the whole run under the bar (Y5).
+     - CPU time of the whole CI run named in the design notes (Run time).
    * - Z7
      - The design notes describe an uncommitted circuit as part of the design.
      - minor
-     - The common-emitter capacitance of attempt 5 moved under Missed limits and attempts; Bias describes the committed replica and tail.
-     - design notes, Bias and Missed limits and attempts.
+     - The common-emitter capacitance of attempt 5 moved under Missed limits and attempts; Bias describes the committed replica and tail. The I/Q balance budget gives `make budget` of the committed circuit with only the mechanisms that reach 0.04 degrees or 0.02 dB, the rest in one line, and the ten-device tables are gone from the notes (their deciding lines stay in one paragraph).
+     - design notes, Bias, I/Q balance budget and Missed limits and attempts.
    * - Z8
      - The pending list quoted figures of an older run.
      - minor

@@ -20,54 +20,54 @@ The core (cells/core.spice) holds the polyphase filter and both rings with their
 
 ## Results
 
-Every figure below comes from the whole run of every spec row of commit e0bdeb3 (`signoff run signoff/mixer.toml --only faults` on the working tree of that commit, whose clean run simulates every row of the specification with the decks and seeds of the sign-off; design notes, Operating point): 35 of 37 spec items met. The last whole `.ci/run` on a clean clone is named in the design notes (Run time) with its verdict and CPU time. In every row that includes the core, the core is simulated from the netlist extracted from layout/core.py (capacitance only) and the LO buffers, bias_gen and the baluns are schematics; the stability rows hold bias_gen and the LO buffers alone, as schematics. The IIP3 and model rows come from the Verilog-A model, fitted at each corner to block runs on the extracted core. Mismatch rows give mean ± 3 sigma of 10 fixed-seed samples, the sign that lies further from zero. "Met" means met at every corner that the row names.
+Every figure below comes from the whole `signoff run signoff/mixer.toml` of commit a5de456, run on the working tree with the files of that commit before it was made (design notes, Run time); the later commits change no deck and no device. 35 of 37 spec items met. The last whole `.ci/run` on a clean clone is named in the design notes (Run time) with its verdict and CPU time. In every row that includes the core, the core is simulated from the netlist extracted from layout/core.py (capacitance only) and the LO buffers, bias_gen and the baluns are schematics; the stability rows hold bias_gen and the LO buffers alone, as schematics. The IIP3 and model rows come from the Verilog-A model, fitted at each corner to block runs on the extracted core. Mismatch rows give mean ± 3 sigma of 10 fixed-seed samples, the sign that lies further from zero. "Met" means met at every corner that the row names.
 
 | row | limit | netlist | tt | worst, where | status |
 |---|---|---|---|---|---|
-| function_typical: Q IF over I IF | 80 to 100° | extracted core | 90.18° | tt only | met |
-| function_corners | 80 to 100° | extracted core | 90.18° | 90.37°, fast_hot | met |
-| cg_high_linearity, +6 dBm LO | ≥ −11 dB | extracted core | −5.88 dB | −6.41 dB, slow_cold | met |
-| cg_low_power, 0 dBm LO | ≥ −13 dB | extracted core | −6.03 dB | −6.59 dB, slow_hot | met |
+| function_typical: Q IF over I IF | 80 to 100° | extracted core | 90.21° | tt only | met |
+| function_corners | 80 to 100° | extracted core | 90.21° | 90.36°, fast_hot | met |
+| cg_high_linearity, +6 dBm LO | ≥ −11 dB | extracted core | −5.85 dB | −6.38 dB, slow_cold | met |
+| cg_low_power, 0 dBm LO | ≥ −13 dB | extracted core | −5.96 dB | −6.51 dB, slow_hot | met |
 | iq_gain_imbalance_high_linearity | ±0.5 dB | extracted core | 0.13 dB | 0.14 dB, slow_cold | met |
 | iq_gain_imbalance_low_power | ±0.5 dB | extracted core | −0.22 dB | −0.47 dB, fast_hot | met |
-| iq_phase_imbalance_high_linearity | ±4° | extracted core | 2.60° | 2.89°, slow_cold, 23.5 GHz | met |
-| iq_phase_imbalance_low_power | ±4° | extracted core | 2.85° | 3.22°, slow_cold, 23.5 GHz | met |
+| iq_phase_imbalance_high_linearity | ±4° | extracted core | 2.61° | 2.91°, slow_cold, 23.5 GHz | met |
+| iq_phase_imbalance_low_power | ±4° | extracted core | 2.89° | 3.29°, slow_cold, 23.5 GHz | met |
 | lo_rf_isolation_high_linearity | ≥ 35 dB | extracted core | 65.7 dB | 65.3 dB, fast_hot | met |
-| lo_rf_isolation_low_power | ≥ 35 dB | extracted core | 68.2 dB | 68.0 dB, fast_hot | met |
+| lo_rf_isolation_low_power | ≥ 35 dB | extracted core | 68.1 dB | 67.9 dB, fast_hot | met |
 | power, high linearity | ≤ 20 mW | extracted core | 14.68 mW | tt only | met |
 | vce_max, both ranges, 0 and +6 dBm, 0 and 70 °C, 1.08 and 1.32 V | ≤ 1.45 V | extracted core | 1.345 V | 1.403 V, slow_cold, 1.08 V, 0 °C | met |
 | tail_loop_stability, high linearity, LO-on operating point | ≥ 45° | schematic | 89.1° | 89.1°, tt | met |
-| iip3, high linearity, +6 dBm LO | ≥ +8 dBm | model | +15.38 dBm | +12.58 dBm, slow_hot | met |
-| iip3_stretch | ≥ +12 dBm | model | +15.38 dBm | +12.58 dBm, slow_hot | met (stretch, gates nothing) |
-| model_agreement: model gain less the transistors' | ±1 dB | model, extracted core | +0.034 dB | +0.049 dB, slow_cold | met |
+| iip3, high linearity, +6 dBm LO | ≥ +8 dBm | model | +15.40 dBm | +12.62 dBm, slow_hot | met |
+| iip3_stretch | ≥ +12 dBm | model | +15.40 dBm | +12.62 dBm, slow_hot | met (stretch, gates nothing) |
+| model_agreement: model gain less the transistors' | ±1 dB | model, extracted core | +0.005 dB | +0.021 dB, slow_cold | met |
 
-Over 100 samples at 23.5 GHz outside the sign-off (design notes, attempt 9), the phase rows read 3 sigma +2.36° (slow_cold, high linearity) and −2.80° (fast_hot, low power), and the low-power gain row −0.534 dB at fast_hot, over its limit: the ten sign-off seeds meet it, 100 samples do not. The highest Vce over the ten sign-off samples at slow_cold reaches 1.457 V (1.490 V over 100 samples), above the 1.45 V that the row judges on nominal devices.
+Over 100 samples outside the sign-off (design notes, I/Q balance budget), the phase rows read 3 sigma +2.38° (slow_cold, high linearity, 23.5 GHz) and −2.79° (fast_hot, low power), and the low-power gain row −0.535 dB at fast_hot, over its limit: the ten sign-off seeds meet it, 100 samples do not. The budget per mechanism predicts each of these sigmas within 4 %. The highest Vce over the ten sign-off samples at slow_cold reaches 1.456 V (1.490 V over 100 samples), above the 1.45 V that the row judges on nominal devices.
 
-The full two-tone run on the extracted core at tt (`make two_tone`, design notes, Two-tone run) read +15.03 dBm at −12 dBm per tone against the model's +15.46 dBm on commit d62cc5d; it was not rerun on this circuit.
+The full two-tone run on transistors with the extracted core (`make two_tone`, design notes, Two-tone run) reads +12.88 dBm at −12 dBm per tone at tt against the model's +15.40 dBm, and +11.43 dBm at slow_hot against the model's +12.62 dBm: the transistors meet the iip3 row's +8 dBm, but not the +12 dBm stretch at slow_hot, and the model reads 1.2 to 2.5 dB high on this circuit.
 
 Rows of the project's own:
 
 | row | limit | netlist | tt | worst, where | status |
 |---|---|---|---|---|---|
 | tail_loop_stability_low_power | ≥ 45° | schematic | 89.2° | 89.2°, tt | met |
-| vce_max_powerup, ramp at 0 °C and 1.32 V | ≤ 1.45 V | extracted core | 1.213 V | 1.265 V, slow_cold | met |
+| vce_max_powerup, ramp at 0 °C and 1.32 V | ≤ 1.45 V | extracted core | 1.214 V | 1.265 V, slow_cold | met |
 | turn_on_time, LO off, 2 ns ramp | ≤ 1000 ns | extracted core | 27.4 ns | 32.3 ns, slow_cold | met |
-| tail_current_high_linearity | 4.275 to 4.725 mA | extracted core | 4.48 mA | 4.362 mA, slow_hot; 4.688 mA, fast_hot | met |
+| tail_current_high_linearity | 4.275 to 4.725 mA | extracted core | 4.48 mA | 4.368 mA, slow_hot; 4.684 mA, fast_hot | met |
 | tail_current_low_power | 4.275 to 4.725 mA | extracted core | 4.46 mA | 4.318 mA, slow_cold | met |
 | tail_settled_high_linearity / low_power | ±1 % | extracted core | −0.03 % | −0.87 %, slow_cold | met |
-| tail_step_settling, 5 % step of ibias | ≤ 15 ns | extracted core | 9.8 ns | 12.4 ns, slow_cold | met |
-| collector_swing_high_linearity | 0.35 to 0.42 V | extracted core | 0.396 V | 0.366 V, slow_hot | met |
-| collector_swing_low_power | 0.35 to 0.42 V | extracted core | 0.342 V | 0.302 V, slow_hot | missed |
-| range_switch_settling, from either range | ≤ 20 ns | extracted core | 17.0 ns | 18.2 ns, slow_cold | met |
+| tail_step_settling, 5 % step of ibias | ≤ 15 ns | extracted core | 9.8 ns | 12.3 ns, slow_cold | met |
+| collector_swing_high_linearity | 0.35 to 0.42 V | extracted core | 0.396 V | 0.365 V, slow_hot | met |
+| collector_swing_low_power | 0.35 to 0.42 V | extracted core | 0.344 V | 0.303 V, slow_hot | missed |
+| range_switch_settling, from either range | ≤ 20 ns | extracted core | 16.9 ns | 18.2 ns, slow_cold | met |
 | range_switch_tail_settling, from either range | ≤ 20 ns | extracted core | 7.2 ns | 7.8 ns, fast_hot | met |
-| vce_max_range_switch, from either range | ≤ 1.45 V | extracted core | 1.238 V | 1.402 V, slow_cold | met |
-| I/Q gain imbalance at slow_hot, high linearity / low power | ±0.5 dB | extracted core | | −0.12 dB / −0.64 dB | met / missed |
-| I/Q phase imbalance at slow_hot, high linearity / low power | ±4° | extracted core | | 3.13° / −3.22°, 23.5 GHz | met |
+| vce_max_range_switch, from either range | ≤ 1.45 V | extracted core | 1.240 V | 1.404 V, slow_cold | met |
+| I/Q gain imbalance at slow_hot, high linearity / low power | ±0.5 dB | extracted core | | −0.12 dB / −0.65 dB | met / missed |
+| I/Q phase imbalance at slow_hot, high linearity / low power | ±4° | extracted core | | 3.15° / −3.21°, 23.5 GHz | met |
 | LO-to-RF isolation at slow_hot, high linearity / low power | ≥ 35 dB | extracted core | | 66.2 dB / 69.3 dB | met |
 
 The drawn core alone (signoff/core.toml) passes DRC with no errors and LVS, and its row polyphase_quadrature (I over Q phase at the buffer inputs, ±1.5°) reads −0.42° at worst (slow_hot, 23.5 GHz, low power) in a `signoff run signoff/core.toml` of commit e0bdeb3 on its working tree, which ended SIGNOFF PASS. Its planted layout fault (two LO tongues that short cip to cin) is caught by LVS. The mixer's two planted circuit faults are caught as well: the Q buffer inputs crossed by function_typical, and tank shunt resistors of half their value in lo_buffer by iip3.
 
-Every missed row stands in signoff/pending with its figure and reason, and doc/design_notes.rst records the attempts. The plots in doc/plots are drawn by `make plots` from that run, the datasheet sweeps of the same commit and the two-tone run of commit d62cc5d; doc/datasheet.rst shows them.
+Every missed row stands in signoff/pending with its figure and reason, and doc/design_notes.rst records the attempts. The plots in doc/plots are drawn by `make plots` from that run, the datasheet sweeps and the two-tone run of commit be514e9 (the circuit and decks of a5de456); doc/datasheet.rst shows them.
 
 ![IF waveforms at tt](doc/plots/if_waveforms.png)
 
