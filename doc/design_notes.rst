@@ -783,6 +783,18 @@ That whole run took 17 min 2 s of wall time and 119.5 min of user CPU time on
 commit e0bdeb3. The last whole CI runs before it took 203 min (commit
 4bd3af0), 215 min (f0f9b88) and 208 min (1615bfa).
 
+The whole `.ci/run` of commit d8e9326 on a clean clone with an empty HOME
+ended with exit 0 in 16 min 4 s of wall time and 107 min of user CPU time
+(1.5 min of system time) on 8 cores: core SIGNOFF PASS, mixer SIGNOFF OPEN
+with 35 of 37 spec items met and both misses in signoff/pending, both
+circuit faults caught (crossed Q inputs: function_typical -89.79 degrees;
+halved shunts: iip3 +6.45 dBm at slow_hot), 114 tests passed. Its ngspice
+analysis time was 22.8 min for quadrature, 19.2 for conversion, 11.6 for
+powerup, 14.0 for rangeswitch, 4.4 for step, 1.1 for turnon and 4.4 for the
+model's block runs. Its row values equal those of the whole run of commit
+a5de456 line by line in values.csv, except the model's iip3 at fast_hot,
++13.730 against +13.735 dBm.
+
 Integration
 ~~~~~~~~~~~
 

@@ -65,7 +65,7 @@ Rows of the project's own:
 | I/Q phase imbalance at slow_hot, high linearity / low power | ±4° | extracted core | | 3.15° / −3.21°, 23.5 GHz | met |
 | LO-to-RF isolation at slow_hot, high linearity / low power | ≥ 35 dB | extracted core | | 66.2 dB / 69.3 dB | met |
 
-The drawn core alone (signoff/core.toml) passes DRC with no errors and LVS, and its row polyphase_quadrature (I over Q phase at the buffer inputs, ±1.5°) reads −0.42° at worst (slow_hot, 23.5 GHz, low power) in a `signoff run signoff/core.toml` of commit e0bdeb3 on its working tree, which ended SIGNOFF PASS. Its planted layout fault (two LO tongues that short cip to cin) is caught by LVS. The mixer's two planted circuit faults are caught as well: the Q buffer inputs crossed by function_typical, and tank shunt resistors of half their value in lo_buffer by iip3.
+The drawn core alone (signoff/core.toml) passes DRC with no errors and LVS, and its row polyphase_quadrature (I over Q phase at the buffer inputs, ±1.5°) reads −0.42° at worst (slow_hot, 23.5 GHz, low power) in the whole `.ci/run` of commit d8e9326 on a clean clone (design notes, Run time), where `signoff run signoff/core.toml` ended SIGNOFF PASS. Its planted layout fault (two LO tongues that short cip to cin) is caught by LVS. The mixer's two planted circuit faults are caught as well: the Q buffer inputs crossed by function_typical, and tank shunt resistors of half their value in lo_buffer by iip3.
 
 Every missed row stands in signoff/pending with its figure and reason, and doc/design_notes.rst records the attempts. The plots in doc/plots are drawn by `make plots` from that run, the datasheet sweeps and the two-tone run of commit be514e9 (the circuit and decks of a5de456); doc/datasheet.rst shows them.
 
