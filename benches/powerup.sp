@@ -4,10 +4,9 @@ hohlweg-mixer power-up with the lo on: collector-emitter stress while vdd and ib
 * of 45 ns at every corner and range read a vce within 0.5 mV of their 45 ns peak by 36 ns
 .param tramp=2n tstop=36n
 .param vlo={sqrt(8*rsource*1e-3*pwr(10,lo_dbm/10))}
-* trapezoidal integration at a 1.5 ps cap, 28 points a 24 GHz period. at slow_cold the highest vce reads
-* within 1 mV of the 0.2 ps, reltol 1e-5 quadrature run of the same high-linearity state, and the settling
-* times within 0.17 ns of gear at 0.75 ps, at about half the newton iterations. gear at 1.5 ps read
-* the peaks 6 to 9 mV low, since it damps the lo tanks. the step stays at the cap.
+* trapezoidal integration at a 1.5 ps cap, 28 points a 24 GHz period. at slow_cold in high linearity the
+* peak reads 0.2 mV above gear at 0.75 ps (1.2652 against 1.2650 V) at half the newton iterations, while gear
+* at 1.5 ps read it 5.6 mV low, since it damps the lo tanks. the step stays at the cap.
 .param tmax=1.5p
 .options reltol=1e-3 method=trap trtol=14
 

@@ -6,10 +6,11 @@ hohlweg-mixer range change with the lo running: gate-bias settling and collector
 .csparam tfirst={tfirst}
 .csparam tsecond={tsecond}
 .csparam tstop={tstop}
-* trapezoidal integration at a 1.5 ps cap, 28 points a 24 GHz period. at slow_cold the highest vce reads
-* within 1 mV of the 0.2 ps, reltol 1e-5 quadrature run of the same high-linearity state, and the settling
-* times within 0.17 ns of gear at 0.75 ps, at about half the newton iterations. gear at 1.5 ps read
-* the peaks 6 to 9 mV low, since it damps the lo tanks. the step stays at the cap.
+* trapezoidal integration at a 1.5 ps cap, 28 points a 24 GHz period. at slow_cold, from high linearity,
+* the highest vce reads 1.4037 V against 1.4046 V in a 0.2 ps, reltol 1e-5 quadrature run of the same
+* high-linearity state (gear at 0.75 ps: 1.4023 V), and the gate and tail settling times within 0.04 and
+* 0.08 ns of gear at 0.75 ps, at 0.56 times the newton iterations. gear at 1.5 ps read the peak 8.5 mV
+* low, since it damps the lo tanks. the step stays at the cap.
 .param tmax=1.5p
 .options reltol=1e-3 method=trap trtol=14
 
