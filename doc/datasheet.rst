@@ -229,13 +229,6 @@ conditions are those of the specification: RF at 24.24 GHz from 50 ohm, LO at
      - +10.40
      - dBm
      - model, no limit in the specification
-   * - IIP3, two tones, -12 dBm per tone
-     - high linearity, tt and slow_hot
-     - +11.43
-     - +12.88
-     -
-     - dBm
-     - extracted, `make two_tone` and slow_hot runs (design notes, Two-tone run)
    * - input 1 dB compression point
      - high linearity, tt and slow_hot
      - +2.59
@@ -331,12 +324,9 @@ conditions are those of the specification: RF at 24.24 GHz from 50 ohm, LO at
 The IIP3 rows are the model's because the specification judges IIP3 on the
 model, which takes every parameter from block runs on the extracted core at
 the same corner and reproduces the transistors' conversion gain within
-0.03 dB at every corner. The full two-tone run on transistors reads lower:
-+12.88 dBm at -12 dBm per tone at tt (model +15.40 dBm) and +11.43 dBm at
-slow_hot (model +12.62 dBm). Its products grow with a slope of 2.7 from -12
-to -8 dBm at tt, so a mechanism that the model's cubic of the rings does not
-hold adds at low levels. The transistors meet the +8 dBm of the iip3 row and
-not the +12 dBm stretch at slow_hot.
+0.03 dB at every corner. `make two_tone` opens its window 1 ns after the LO
+starts, before the gate bias and the tails have settled, so its third-order
+bins hold that settling and it gives no intercept of the transistors.
 
 Pending rows
 ------------
@@ -369,18 +359,15 @@ Plots
 -----
 
 The plots are drawn by `make plots` (scripts/plots.py). The sweeps ran with
-`make sweep-lo-power` and `make sweep-lo-frequency` at tt, and the two-tone
-plot with `make two_tone`, on commit be514e9, whose circuit and decks are
-those of commit a5de456. The mismatch plot and the IF waveforms come from the
-run named above.
+`make sweep-lo-power` and `make sweep-lo-frequency` at tt on commit be514e9,
+whose circuit and decks are those of commit a5de456. The mismatch plot and
+the IF waveforms come from the run named above.
 
 .. image:: plots/cg_lo_power.png
 
 .. image:: plots/cg_lo_frequency.png
 
 .. image:: plots/iq_error_lo_frequency.png
-
-.. image:: plots/two_tone.png
 
 .. image:: plots/iq_error_mismatch.png
 

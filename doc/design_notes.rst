@@ -660,55 +660,9 @@ Two-tone run
 `make two_tone` runs the full two-tone bench (benches/two_tone.sp, the
 extracted core, tt, high linearity, the tones of the model, reltol 1e-5) at
 -12, -8 and -4 dBm per tone, one level a run, and sets the result beside the
-model's at tt. The runs below were made on commit be514e9, whose circuit and
-decks are those of commit a5de456, and took 380 to 384 s each; the slow_hot
-runs (`signoff sim design/two_tone.toml two_tone --corner slow_hot --samples
-0 --at rf_dbm=P`) took 359 and 364 s. The intercept is that of the weaker of
-the I and Q channels; the levels are those of the I channel.
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner, RF per tone
-     - fundamental (dBV)
-     - third-order product (dBV)
-     - intercept at that level
-   * - tt, -12 dBm
-     - -27.88
-     - -78.06
-     - +12.88 dBm
-   * - tt, -8 dBm
-     - -23.96
-     - -67.36
-     - +13.66 dBm
-   * - tt, -4 dBm
-     - -20.21
-     - -55.17
-     - +13.48 dBm
-   * - slow_hot, -12 dBm
-     - -27.30
-     - -74.22
-     - +11.43 dBm
-   * - slow_hot, -8 dBm
-     - -23.44
-     - -62.80
-     - +11.68 dBm
-
-The model gives +15.40 dBm at tt (slope 3.10 from -22 and -16 dBm) and
-+12.62 dBm at slow_hot. At tt the products grow with a slope of 2.7 from -12
-to -8 dBm and 3.0 from -8 to -4 dBm, and lines of slope 1 and 3 through all
-three levels give +13.34 dBm. The -12 dBm run repeated with the trapezoidal
-rule at a 1 ps cap, and at reltol 1e-4 with a 0.5 ps cap, read the product
-within 0.02 dB (-78.06 and -78.08 dBV), so the low slope is the circuit's,
-not the integration's. On the ten-device circuit (commit 24552e7) the same
-runs read +15.03, +14.45 and +13.74 dBm with a slope of 3.28, 0.43 dB under
-the model at -12 dBm. On this circuit the transistors read 2.5 dB under the
-model at tt and 1.2 dB under it at slow_hot at -12 dBm: they meet the +8 dBm
-of the iip3 row with 3.4 dB to spare and miss the +12 dBm stretch at
-slow_hot, which the model meets. What adds the product at low levels was not
-run down (Open items).
-
-.. image:: plots/two_tone.png
+model's at tt. `make two_tone` opens its window 1 ns after the LO starts,
+before the gate bias and the tails have settled, so its third-order bins hold
+that settling and it gives no intercept of the transistors.
 
 Run time
 --------
@@ -1833,15 +1787,6 @@ Open items
   (nominal low-power quadrature runs of the whole run of commit a5de456 at
   24 GHz), the weakest at slow_cold, just under the 0.08 V of the plan's
   window.
-- The full two-tone run on transistors reads the intercept under the model
-  on this circuit (Two-tone run): +12.88 dBm at -12 dBm per tone at tt
-  against the model's +15.40 dBm, and +11.43 dBm at slow_hot against the
-  model's +12.62 dBm. The iip3 row judges the model (+12.62 dBm at slow_hot
-  against 8 dBm) and is met by the transistors too, but the stretch of
-  +12 dBm is met by the model only. The model is fitted to a cubic of the
-  rings alone, and the transistors' products grow with a slope of 2.7 from
-  -12 to -8 dBm at tt, so a second mechanism adds at low levels; it was not
-  run down.
 - At the crossing ff, 1.32 V, 70 C with wcs passives the high-linearity
   collector amplitude is 0.428 V, over the 0.42 V of the window.
 - The RF balun ratio is 0.74 at tt in high linearity with the extracted RF

@@ -178,9 +178,9 @@ degrees, 0.01 dB and 2 mV of them, and gives the model's figures.
        two_tone.
      - model bench at every corner: the transistors' c has a quadrature part
        of 3 to 17 % of its in-phase part in high linearity. IIP3 +12.66 dBm
-       at slow_hot (worst). `make two_tone`: +15.03 dBm on transistors at
-       -12 dBm per tone against +15.46 dBm from the model at tt, both in the
-       design notes (Two-tone run).
+       at slow_hot (worst). `make two_tone` opens its window before the gate
+       bias and the tails have settled, so it gives no intercept of the
+       transistors (design notes, Two-tone run).
    * - R3
      - Isolation is budgeted at +6 dBm LO only, and the low-power range falls
        short of 35 dB by the mean - 3 sigma rule.

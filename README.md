@@ -43,7 +43,7 @@ Every figure below comes from the whole `signoff run signoff/mixer.toml` of comm
 
 Over 100 samples outside the sign-off (design notes, I/Q balance budget), the phase rows read 3 sigma +2.38° (slow_cold, high linearity, 23.5 GHz) and −2.79° (fast_hot, low power), and the low-power gain row −0.535 dB at fast_hot, over its limit: the ten sign-off seeds meet it, 100 samples do not. The budget per mechanism predicts each of these sigmas within 4 %. The highest Vce over the ten sign-off samples at slow_cold reaches 1.456 V (1.490 V over 100 samples), above the 1.45 V that the row judges on nominal devices.
 
-The full two-tone run on transistors with the extracted core (`make two_tone`, design notes, Two-tone run) reads +12.88 dBm at −12 dBm per tone at tt against the model's +15.40 dBm, and +11.43 dBm at slow_hot against the model's +12.62 dBm: the transistors meet the iip3 row's +8 dBm, but not the +12 dBm stretch at slow_hot, and the model reads 1.2 to 2.5 dB high on this circuit.
+`make two_tone` opens its window 1 ns after the LO starts, before the gate bias and the tails have settled, so its third-order bins hold that settling and it gives no intercept of the transistors.
 
 Rows of the project's own:
 
@@ -67,7 +67,7 @@ Rows of the project's own:
 
 The drawn core alone (signoff/core.toml) passes DRC with no errors and LVS, and its row polyphase_quadrature (I over Q phase at the buffer inputs, ±1.5°) reads −0.42° at worst (slow_hot, 23.5 GHz, low power) in the whole `.ci/run` of commit d8e9326 on a clean clone (design notes, Run time), where `signoff run signoff/core.toml` ended SIGNOFF PASS. Its planted layout fault (two LO tongues that short cip to cin) is caught by LVS. The mixer's two planted circuit faults are caught as well: the Q buffer inputs crossed by function_typical, and tank shunt resistors of half their value in lo_buffer by iip3.
 
-Every missed row stands in signoff/pending with its figure and reason, and doc/design_notes.rst records the attempts. The plots in doc/plots are drawn by `make plots` from that run, the datasheet sweeps and the two-tone run of commit be514e9 (the circuit and decks of a5de456); doc/datasheet.rst shows them.
+Every missed row stands in signoff/pending with its figure and reason, and doc/design_notes.rst records the attempts. The plots in doc/plots are drawn by `make plots` from that run and the datasheet sweeps of commit be514e9 (the circuit and decks of a5de456); doc/datasheet.rst shows them.
 
 ![IF waveforms at tt](doc/plots/if_waveforms.png)
 
@@ -112,12 +112,12 @@ apt-get update && apt-get install -y make python3-numpy && make conversion
 apt-get update && apt-get install -y make python3-numpy python3-pytest python3-matplotlib && make test PYTHON=/usr/bin/python3
 ```
 
-The first draws the core and runs the conversion bench at tt in both ranges with the extracted core, and prints its figures. The second runs the tests of the measurement code. `make` draws build/gds/core.gds and compiles model/hohlweg_mixer.va with OpenVAF into build/model/hohlweg_mixer.osdi, which the model bench loads. `make layout-plot` redraws doc/plots/core_layout.png from the drawing, `make signoff` runs the whole sign-off of the mixer and `make quadrature` the quadrature bench at tt. `make sweep-lo-power` and `make sweep-lo-frequency` run the datasheet sweeps at tt, `make two_tone` the full two-tone run on the extracted core beside the model, and `make plots` redraws every plot in doc/plots whose runs exist (the last sign-off run, the sweeps and the two-tone run; it needs python3-matplotlib). `make crossings` runs the crossing corners, `make attribution` the I/Q phase spread by device group and `make budget` the I/Q balance budget by device instance at tt, slow_cold and fast_hot in both ranges. None of these sweeps is part of the sign-off. `.ci/run` installs what it uses, draws the core, runs `signoff run` on every configuration in signoff/, prints signoff/pending and runs the tests.
+The first draws the core and runs the conversion bench at tt in both ranges with the extracted core, and prints its figures. The second runs the tests of the measurement code. `make` draws build/gds/core.gds and compiles model/hohlweg_mixer.va with OpenVAF into build/model/hohlweg_mixer.osdi, which the model bench loads. `make layout-plot` redraws doc/plots/core_layout.png from the drawing, `make signoff` runs the whole sign-off of the mixer and `make quadrature` the quadrature bench at tt. `make sweep-lo-power` and `make sweep-lo-frequency` run the datasheet sweeps at tt, `make two_tone` the full two-tone run on the extracted core beside the model, and `make plots` redraws every plot in doc/plots whose runs exist (the last sign-off run and the sweeps; it needs python3-matplotlib). `make crossings` runs the crossing corners, `make attribution` the I/Q phase spread by device group and `make budget` the I/Q balance budget by device instance at tt, slow_cold and fast_hot in both ranges. None of these sweeps is part of the sign-off. `.ci/run` installs what it uses, draws the core, runs `signoff run` on every configuration in signoff/, prints signoff/pending and runs the tests.
 
 ## Documents
 
 - doc/datasheet.rst: the reference manual, with ports, operating conditions, the electrical characteristics over the corners and the plots.
 - doc/design_notes.rst: operating point, bias, testbench choices, the drawn core, crossings, the model and the two-tone run, run times, design failures with their causes and fixes, and the attempts at missed limits.
 - doc/design_review.rst: the findings of the plan's reviews, each with its failing case, fix and covering test or run.
-- doc/plots: conversion gain against LO power and frequency, I/Q errors against LO frequency and over the mismatch samples, two-tone products, IF and LO waveforms at tt, and the drawn core.
+- doc/plots: conversion gain against LO power and frequency, I/Q errors against LO frequency and over the mismatch samples, IF and LO waveforms at tt, and the drawn core.
 - LICENSE: the Apache License 2.0, under which the IP is released.
