@@ -37,10 +37,10 @@ signoff: gds
 test:
 	$(PYTHON) -m pytest -q tests
 
-# redraws every datasheet plot whose runs exist, from the last whole sign-off run, the sweeps and the two-tone results
+# redraws every datasheet plot whose runs exist, from the last whole sign-off run and the sweeps
 SIGNOFF_RUN ?= build/signoff/mixer
 plots:
-	$(PYTHON) scripts/plots.py --signoff-run $(SIGNOFF_RUN) --sweeps build/sweeps --two-tone build/two_tone --output doc/plots
+	$(PYTHON) scripts/plots.py --signoff-run $(SIGNOFF_RUN) --sweeps build/sweeps --output doc/plots
 
 # datasheet sweeps at tt, one run folder per point; not part of the sign-off
 # rows missed away from the nominal LO are no error here, but a point that gives no figure fails the target after every run

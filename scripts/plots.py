@@ -3,7 +3,6 @@
 
 import argparse
 import io
-import math
 import re
 import sys
 from pathlib import Path
@@ -16,7 +15,6 @@ from PIL import Image  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import measure  # noqa: E402
-from model import CSV_HEADER, read_two_tone_csv  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 RANGES = (("high_linearity", "high linearity", 6.0), ("low_power", "low power", 0.0))
@@ -29,7 +27,6 @@ SWEEP_FLO_TOLERANCE = 5e6
 NOMINAL_IF = 240e6
 GAIN_LIMIT_DB = 0.5
 PHASE_LIMIT_DEG = 4.0
-TWO_TONE_COLUMNS = CSV_HEADER.split(",")
 
 
 def single_run(folder):
@@ -246,70 +243,10 @@ def iq_error_mismatch(run, output):
     finish(figure, output / "iq_error_mismatch.png")
 
 
-def read_two_tone_table(path):
-    values = read_two_tone_csv(path)
-    if len(values) < 2:
-        raise MeasureError(f"{path}: fewer than two rows of {len(TWO_TONE_COLUMNS)} finite numbers")
-    values = sorted(values.tolist())
-    return {name: [row[k] for row in values] for k, name in enumerate(TWO_TONE_COLUMNS)}
-
-
-def read_intercepts(path):
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise MeasureError(f"{path}: {error.strerror}") from None
-    params = {}
-    for line in text.splitlines():
-        if not line.strip():
-            continue
-        name, equals, value = line.partition("=")
-        try:
-            params[name.strip()] = float(value)
-        except ValueError:
-            raise MeasureError(f"{path}: unparsed line '{line}'") from None
-        if not equals or not math.isfinite(params[name.strip()]):
-            raise MeasureError(f"{path}: unparsed line '{line}'")
-    missing = {"transistor_iip3_dbm", "model_iip3_dbm"} - set(params)
-    if missing:
-        raise MeasureError(f"{path}: no {', '.join(sorted(missing))}")
-    return params["transistor_iip3_dbm"], params["model_iip3_dbm"]
-
-
-def two_tone(folder, output):
-    transistor = read_two_tone_table(folder / "transistor.csv")
-    model = read_two_tone_table(folder / "model.csv")
-    transistor_iip3, model_iip3 = read_intercepts(folder / "iip3.txt")
-    figure, axis = plt.subplots(figsize=(6, 3.5), dpi=100)
-    traces = (("fundamental_i_dbv", "fundamental, I", "tab:blue", "o", 1),
-              ("fundamental_q_dbv", "fundamental, Q", "tab:cyan", "s", 1),
-              ("im3_i_dbv", "IM3, I", "tab:red", "^", 3),
-              ("im3_q_dbv", "IM3, Q", "tab:orange", "v", 3))
-    start = model["rf_dbm"][0]
-    for name, label, colour, marker, slope in traces:
-        axis.plot(transistor["rf_dbm"], transistor[name], marker, color=colour, ms=4, mfc="none",
-                  label=f"{label}, transistors")
-        axis.plot(model["rf_dbm"], model[name], "-", color=colour, lw=1, label=f"{label}, model")
-        # slope-1 and slope-3 lines from the model's lowest level, where both still hold
-        axis.plot([start, model_iip3], [model[name][0], model[name][0] + slope * (model_iip3 - start)],
-                  ":", color=colour, lw=0.8)
-    for value, label, style in ((transistor_iip3, "IIP3, transistors", "--"), (model_iip3, "IIP3, model", "-.")):
-        axis.axvline(value, color="k", ls=style, lw=0.8, label=f"{label}, {value:+.1f} dBm")
-    axis.set_xlim(right=max(transistor_iip3, model_iip3, transistor["rf_dbm"][-1]) + 2)
-    axis.set_xlabel("available RF power per tone (dBm)")
-    axis.set_ylabel("IF amplitude (dBV, differential peak)")
-    axis.set_title("Two-tone fundamental and IM3, tt, high linearity, +6 dBm LO", fontsize=9)
-    axis.legend(fontsize=6, loc="lower right", ncol=2)
-    axis.grid(alpha=0.3)
-    finish(figure, output / "two_tone.png")
-
-
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--signoff-run", type=Path, required=True, help="folder of a whole signoff run")
     parser.add_argument("--sweeps", type=Path, required=True, help="folder of the sweep targets' runs")
-    parser.add_argument("--two-tone", type=Path, required=True,
-                        help="folder with transistor.csv, model.csv and iip3.txt")
     parser.add_argument("--output", type=Path, required=True)
     args = parser.parse_args(argv[1:])
     args.output.mkdir(parents=True, exist_ok=True)
@@ -326,7 +263,6 @@ def main(argv):
         ("iq_error_mismatch.png", "make signoff", lambda output: iq_error_mismatch(run, output)),
         ("cg_lo_power.png", "make sweep-lo-power", lambda output: cg_lo_power(args.sweeps, output)),
         ("cg_lo_frequency.png and iq_error_lo_frequency.png", "make sweep-lo-frequency", lo_frequency_plots),
-        ("two_tone.png", "the two-tone run", lambda output: two_tone(args.two_tone, output)),
     )
     missing = []
     for name, source, draw in plots:

@@ -1,4 +1,3 @@
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -10,13 +9,11 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import plots  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
-CASES = Path(__file__).resolve().parent / "cases"
 
-
-def run_script(tmp_path, two_tone):
+def run_script(tmp_path):
     return subprocess.run(
         [sys.executable, str(ROOT / "scripts" / "plots.py"), "--signoff-run", str(tmp_path / "signoff"),
-         "--sweeps", str(tmp_path / "sweeps"), "--two-tone", str(two_tone), "--output", str(tmp_path / "plots")],
+         "--sweeps", str(tmp_path / "sweeps"), "--output", str(tmp_path / "plots")],
         capture_output=True, text=True,
     )
 
@@ -95,40 +92,8 @@ def test_sample_without_its_quadrature_run_fails(tmp_path):
         plots.sample_pairs(tmp_path, "tt", "high_linearity")
 
 
-def test_two_tone_plot_is_written(tmp_path):
-    plots.two_tone(CASES / "two_tone", tmp_path)
-    drawn = tmp_path / "two_tone.png"
-    assert drawn.stat().st_size > 10000
-    assert drawn.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
-
-
-def test_two_tone_without_the_model_fails(tmp_path):
-    shutil.copytree(CASES / "two_tone", tmp_path / "two_tone")
-    (tmp_path / "two_tone" / "model.csv").unlink()
-    with pytest.raises(MeasureError, match="model.csv"):
-        plots.two_tone(tmp_path / "two_tone", tmp_path)
-    assert not (tmp_path / "two_tone.png").exists()
-
-
-def test_two_tone_with_a_wrong_header_fails(tmp_path):
-    shutil.copytree(CASES / "two_tone", tmp_path / "two_tone")
-    table = tmp_path / "two_tone" / "transistor.csv"
-    table.write_text(table.read_text().replace("im3_i_dbv,im3_q_dbv", "im3_q_dbv,im3_i_dbv"))
-    with pytest.raises(MeasureError, match="header"):
-        plots.two_tone(tmp_path / "two_tone", tmp_path)
-
-
-def test_two_tone_without_the_model_intercept_fails(tmp_path):
-    shutil.copytree(CASES / "two_tone", tmp_path / "two_tone")
-    (tmp_path / "two_tone" / "iip3.txt").write_text("transistor_iip3_dbm = 9.1\n")
-    with pytest.raises(MeasureError, match="model_iip3_dbm"):
-        plots.two_tone(tmp_path / "two_tone", tmp_path)
-
-
 def test_script_names_every_plot_it_cannot_draw(tmp_path):
-    result = run_script(tmp_path, CASES / "two_tone")
+    result = run_script(tmp_path)
     assert result.returncode == 1
     for name in ("if_waveforms", "lo_waveforms", "iq_error_mismatch", "cg_lo_power", "cg_lo_frequency"):
         assert name in result.stderr
-    assert "two_tone.png" not in result.stderr
-    assert (tmp_path / "plots" / "two_tone.png").exists()
