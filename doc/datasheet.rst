@@ -349,9 +349,11 @@ notes record the attempts at each.
 
 The low-power gain row at slow_hot misses through its nominal offset
 (-0.41 dB): the one-stage polyphase splits the buffer inputs by about 1.6 dB
-at the passive corners, and 0 dBm of LO does not limit it away. The locked
-low-power gain row meets on the ten sign-off seeds (-0.47 dB at fast_hot) but
-reads -0.535 dB over 100 samples (design notes, I/Q balance budget). The low-power
+at the passive corners, and 0 dBm of LO does not limit it away. It also
+fails, with the opposite sign, at ss, 1.08 V, 70 C with wcs passives and
+HBT, a crossing of the specification's ranges. The locked low-power gain row
+meets on the ten sign-off seeds (-0.47 dB at fast_hot) but reads -0.535 dB
+over 100 samples (design notes, I/Q balance budget). The low-power
 collector swing misses because one fixed tail cannot hold the window in both
 ranges over the rppd corners (design notes, Bias).
 
